@@ -1,0 +1,46 @@
+* puncap dc bench
+.include circuit/puncap_core.sp
+.include circuit/puncap.sp
+
+* supply ramp and antenna
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vemf emf 0 dc 0
+ca emf in 15p
+cp in 0 60p
+
+* amplifier and its load
+xdut vdd 0 in out puncap
+rl out 0 10k
+cl out 0 10p
+
+.control
+set num_threads=1
+
+* reference operating point at full supply
+op
+let so_op = v(xdut.loop)
+
+* settled state from power-up
+* The figures are taken from the transient, because an operating point of a self-biased loop can be a false one.
+save v(xdut.loop) v(out) i(vdd) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
+tran 100n 150u
+meas tran so_before find v(xdut.loop) at=140u
+meas tran so_end find v(xdut.loop) at=150u
+meas tran supply avg i(vdd) from=145u to=150u
+meas tran out_end find v(out) at=150u
+meas tran ibias_end find @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] at=150u
+let drift_mv = 1e3 * abs(so_end - so_before)
+let offset_mv = 1e3 * abs(so_end - op1.so_op)
+print drift_mv offset_mv
+
+* report only a settled state
+if (drift_mv < 1) & (offset_mv < 2)
+  let idd_ma = -supply * 1e3
+  let ibias_ua = ibias_end * 1e6
+  let out_dc_v = out_end
+  print idd_ma ibias_ua out_dc_v
+else
+  echo "error: the stage output has not settled at 150 us"
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+* puncap loop bench
+.include circuit/puncap_core.sp
+
+* supply and antenna
+vdd vdd 0 {vdd}
+vemf emf 0 dc 0
+ca emf in 15p
+cp in 0 60p
+
+* core broken between so and fb
+* The probe source carries no DC, so the loop closes at DC through it and the operating point is the amplifier's own.
+xcore vdd 0 in out so fb puncap_core
+vprobe fb so dc 0 ac 1
+iprobe 0 so dc 0 ac 0
+rl out 0 10k
+cl out 0 10p
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* bias current at this operating point
+op
+let ibias_ua = @m.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+print ibias_ua
+
+* voltage injection
+ac dec 40 1k 1g
+let forward = v(fb)
+let return = v(so)
+write loop_voltage.raw forward return
+
+* current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1k 1g
+let into_forward = -i(vprobe)
+write loop_current.raw into_forward
+.endc
+.end

@@ -1,0 +1,45 @@
+* puncap startup bench
+.include circuit/puncap_core.sp
+.include circuit/puncap.sp
+
+* supply ramp and antenna
+* The DC value gives the reference operating point at full supply; the transient starts from 0 V.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vemf emf 0 dc 0
+ca emf in 15p
+cp in 0 60p
+
+* amplifier and its load
+xdut vdd 0 in out puncap
+rl out 0 10k
+cl out 0 10p
+
+.control
+set num_threads=1
+
+* reference currents at full supply, settle low
+op
+let ibias_op = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
+let istage_op = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+let ibias_ua = ibias_op * 1e6
+let istage_ma = istage_op * 1e3
+print ibias_ua istage_ma
+
+* power-up from 0 V
+save v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+tran 20n 40u
+let ibias = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
+let istage = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+
+* errors 20 us after the end of the ramp
+meas tran ibias_30u find ibias at=30u
+meas tran istage_30u find istage at=30u
+meas tran settle_fall when v(xdut.xcore.settle)=0.9 fall=1
+let bias_error_pct = 100 * abs(ibias_30u / op1.ibias_op - 1)
+let stage_error_pct = 100 * abs(istage_30u / op1.istage_op - 1)
+let settle_error_pct = max(bias_error_pct, stage_error_pct)
+let settle_fall_us = settle_fall * 1e6
+print bias_error_pct stage_error_pct settle_fall_us
+print settle_error_pct
+.endc
+.end

@@ -1,0 +1,72 @@
+* puncap tone bench
+.include circuit/puncap_core.sp
+.include circuit/puncap.sp
+
+* supply ramp and antenna
+* The 1 MHz tone of 0.15 Vpp starts at 50 us, once the chain has settled, and is analysed from 60 us to 70 us.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vemf emf 0 dc 0 sin(0 0.075 1meg 50u)
+ca emf in 15p
+cp in 0 60p
+
+* amplifier and its load
+xdut vdd 0 in out puncap
+rl out 0 10k
+cl out 0 10p
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* reference operating point at full supply
+op
+let so_op = v(xdut.loop)
+
+* power-up, then the tone
+save v(emf) v(out) v(xdut.loop)
+save @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vdsat]
+tran 4n 70u
+
+* settled before the tone
+meas tran so_40u find v(xdut.loop) at=40u
+meas tran so_50u find v(xdut.loop) at=50u
+let drift_mv = 1e3 * abs(so_50u - so_40u)
+let offset_mv = 1e3 * abs(so_50u - op1.so_op)
+print drift_mv offset_mv
+
+* headroom over the analysis window, vds - vdsat at the worse peak
+let margin_input = @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_cascode = @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_load = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_load_cascode = @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_follower = @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_source = @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran input_min min margin_input from=60u to=70u
+meas tran cascode_min min margin_cascode from=60u to=70u
+meas tran load_min min margin_load from=60u to=70u
+meas tran load_cascode_min min margin_load_cascode from=60u to=70u
+meas tran follower_min min margin_follower from=60u to=70u
+meas tran source_min min margin_source from=60u to=70u
+let headroom_input_mv = input_min * 1e3
+let headroom_cascode_mv = cascode_min * 1e3
+let headroom_load_mv = load_min * 1e3
+let headroom_load_cascode_mv = load_cascode_min * 1e3
+let headroom_follower_mv = follower_min * 1e3
+let headroom_source_mv = source_min * 1e3
+let headroom_min_mv = min(vecmin(headroom_input_mv), vecmin(headroom_cascode_mv))
+print headroom_input_mv headroom_cascode_mv headroom_load_mv headroom_load_cascode_mv headroom_follower_mv headroom_source_mv
+
+* hand the window to the harmonic extractor only from a settled chain
+if (drift_mv < 1) & (offset_mv < 2)
+  linearize v(emf) v(out)
+  write tone.raw v(emf) v(out)
+else
+  echo "error: the stage output has not settled before the tone"
+end
+.endc
+.end

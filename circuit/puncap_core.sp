@@ -1,0 +1,24 @@
+* puncap_core
+
+.subckt puncap_core vdd vss in out so fb
+
+* signal path
+xinput in so fb iref vss puncap_input
+xload vdd so pload pcasc puncap_load
+xfeedback in fb settle vss puncap_feedback
+xfollower vdd vss so out pfol puncap_follower
+
+* bias and power-on pulse
+xbias vdd vss settle pload pcasc pfol iref ichg puncap_bias
+xsettle vdd vss ichg settle puncap_settle
+
+* estimated wire loads
+* The gate node's wiring is shielded, so its estimate is to vss.
+cwire_in in vss 0.5p
+cwire_so so vss 0.3p
+cwire_fb fb vss 0.2p
+cwire_out out vss 0.3p
+cwire_pload pload vdd 0.1p
+cwire_pfol pfol vdd 0.1p
+
+.ends puncap_core

@@ -1,0 +1,20 @@
+* puncap_load
+
+.subckt puncap_load vdd so pload pcasc
+
+* current source, 4 x w=500 l=2
+* pfet_01v8 at 5 mA over 2000 um runs at about 0.35 V of overdrive, so its gm stays near a quarter of the input's.
+* l=2 keeps its flicker current under a third of the input's at 150 kHz.
+xld1 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
+xld2 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
+xld3 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
+xld4 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
+
+* cascode, 4 x w=500 l=0.5
+* The lvt cascode needs about 0.5 V less VSG than a pfet_01v8, which is what leaves pcasc above vss at ss and 1.62 V.
+xlc1 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc2 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc3 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc4 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+
+.ends puncap_load

@@ -1,0 +1,1 @@
+# puncap measurement package

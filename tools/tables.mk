@@ -1,0 +1,8 @@
+# Device tables
+
+TABLES_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+PYTHON ?= python3
+
+.PHONY: tables
+tables:
+	$(PYTHON) $(TABLES_TOOLS)/tables.py --out build/tables
