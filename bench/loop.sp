@@ -26,15 +26,15 @@ print ibias_ua
 
 * voltage injection
 ac dec 40 1k 1g
-let forward = v(fb)
-let return = v(so)
-write loop_voltage.raw forward return
+let vforward = v(fb)
+let vreturn = v(so)
+write loop_voltage.raw vforward vreturn
 
 * current injection
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 1k 1g
-let into_forward = -i(vprobe)
-write loop_current.raw into_forward
+let iforward = -i(vprobe)
+write loop_current.raw iforward
 .endc
 .end

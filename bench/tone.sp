@@ -58,12 +58,12 @@ let headroom_load_mv = load_min * 1e3
 let headroom_load_cascode_mv = load_cascode_min * 1e3
 let headroom_follower_mv = follower_min * 1e3
 let headroom_source_mv = source_min * 1e3
-let headroom_min_mv = min(vecmin(headroom_input_mv), vecmin(headroom_cascode_mv))
+let headroom_min_mv = min(min(min(headroom_input_mv, headroom_cascode_mv), min(headroom_load_mv, headroom_load_cascode_mv)), min(headroom_follower_mv, headroom_source_mv))
 print headroom_input_mv headroom_cascode_mv headroom_load_mv headroom_load_cascode_mv headroom_follower_mv headroom_source_mv
+print headroom_min_mv
 
 * hand the window to the harmonic extractor only from a settled chain
 if (drift_mv < 1) & (offset_mv < 2)
-  linearize v(emf) v(out)
   write tone.raw v(emf) v(out)
 else
   echo "error: the stage output has not settled before the tone"
