@@ -34,12 +34,12 @@ let istage = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xco
 * errors 20 us after the end of the ramp
 meas tran ibias_30u find ibias at=30u
 meas tran istage_30u find istage at=30u
-meas tran settle_fall when v(xdut.xcore.settle)=0.9 fall=1
+meas tran settle_30u find v(xdut.xcore.settle) at=30u
 let bias_error_pct = 100 * abs(ibias_30u / op1.ibias_op - 1)
 let stage_error_pct = 100 * abs(istage_30u / op1.istage_op - 1)
 let settle_error_pct = max(bias_error_pct, stage_error_pct)
-let settle_fall_us = settle_fall * 1e6
-print bias_error_pct stage_error_pct settle_fall_us
+let settle_v_30u = settle_30u
+print bias_error_pct stage_error_pct settle_v_30u
 print settle_error_pct
 .endc
 .end

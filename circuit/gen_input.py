@@ -14,18 +14,21 @@ HEADER = """\
 
 * feedback capacitor, 4 x cap_mim_m3_1
 * Top plate (c0) on the gate node and bottom plate on fb, so that the bottom plate's substrate parasitic sits on the driven side.
-* 4 x (30.47 + 0.15)^2 um^2 x 2.0 fF/um^2 = 7.50 pF at nominal cap.
-xcf1 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
-xcf2 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
-xcf3 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
-xcf4 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
+* 4 x (29.85 + 0.15)^2 um^2 x 2.0 fF/um^2 = 7.20 pF at nominal cap. Against the ideal 7.5 pF of a gain of 2,
+* the 0.35 dB it adds makes up the loop's and the follower's losses (0.4 to 0.5 dB), so that the cap corners
+* (+12.5 % and -11 %) sit near the middle of the 4.5 to 7.5 dB window.
+xcf1 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcf2 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcf3 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcf4 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 
 * cascode gate replica
 * One diode-connected input unit at 20 uA (a quarter of the unit current) sets VGS_in less about 40 mV.
-* The res_high_po shift adds iref x 19.6 kOhm, about 0.39 V, which holds the input VDS near 0.25 V (VDsat 0.08 V at tt).
-* iref is nUT ln(K)/R of the bias, so this shift is PTAT and tracks the input's VDsat over temperature.
+* The res_high_po shift adds iref x 16.6 kOhm, about 0.33 V, which holds the input VDS near 0.2 V (VDsat 0.08 V at tt).
+* iref rises with temperature (constant gm), so the shift grows while the room under so shrinks at 105 C: 16.6 kOhm
+* splits the bottom headroom so that the input keeps about 80 mV at ss and -40 C and the cascode about 40 mV at ff and 105 C.
 xrin rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
-xrsh iref rn vss sky130_fd_pr__res_high_po w=1 l=60
+xrsh iref rn vss sky130_fd_pr__res_high_po w=1 l=51
 """
 
 CAPACITOR = ("xcg{index} vss iref vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 "

@@ -1,0 +1,130 @@
+* puncap_bias
+* Constant-gm beta multiplier with its start-up, the mirrors that set every current of the chain,
+* and three RC-filtered gate lines (pload, pcasc, pfol), each bypassed while settle is high.
+
+.subckt puncap_bias vdd vss settle pload pcasc pfol iref ichg
+
+* beta multiplier core, about 10 uA a branch at tt
+* I = n UT ln(8) / R in weak inversion: 1.3 x 25.9 mV x 2.08 / 7 kOhm = 10 uA, and gm of the
+* diode is then fixed by R over corners, which holds the input's gm/ID near its design value.
+* l=2 nfets and l=4 lvt pfets keep the branch currents matched to 2 % (ro of a few MOhm).
+xtop_left ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xtop_right pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xbottom_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* K = 8 repeated units, so that each draws its own mismatch
+xbottom_wide1 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide2 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide3 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide4 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide5 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide6 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide7 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xbottom_wide8 pgate ngate ns vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* res_high_po, 21.5 squares of about 320 Ohm: 7 kOhm
+xdegeneration ns vss vss sky130_fd_pr__res_high_po w=1 l=21.5
+
+* start-up
+* With no current in the core, start is pulled to vdd and the kick nfet pulls pgate down, which
+* drives current into the core. Once the core runs, the sense nfet (a fifth of the diode, 2 uA)
+* outsinks the two long pullups (under 1 uA) and start falls to vss, so the kick draws nothing.
+xpullup2 pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullup1 start vss pu vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense start ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* iref, 2 x the core current (20 uA) into the input's replica and cascode gate
+xsource_iref1 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* ichg, a tenth of the core current (1 uA), charges the power-on pulse's timing capacitor
+* Until the core runs it is zero, so settle stays high while the bias is down.
+xsource_chg ichg pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pload reference: 5 x the core current (50 uA) through a 1/100 copy of the load
+* The load is 4 x w=500 l=2, so 20 um at l=2 sets 5 mA in the input stage.
+xsink_load1 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_load2 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_load3 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_load4 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_load5 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xref_load pload_raw pload_raw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* pfol reference: 3 x the core current (30 uA) through a 1/40 copy of the follower's source
+* The source is 8 x w=400 l=1, so 80 um at l=1 sets 1.2 mA in the follower at tt.
+xsink_fol1 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_fol2 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xsink_fol3 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+
+* pcasc replica: the core current (10 uA) through a level shift and a copy of the load's cascode
+* pcasc = vdd - 10 uA x 46 kOhm - VSG_cascode, so the load keeps VSD = 0.46 V against its VDsat of 0.34 V
+* at tt and the cascode keeps the rest of the top headroom. The shift scales as 1/R of the core, as the
+* load's overdrive does. The copy (4 um at l=0.5, body on vdd) runs at the cascode's 2.5 uA/um.
+xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
+xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate-line filters, R x C^2 of 1e-14 F^2 Ohm or more
+* 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with 7 lvt pfet gates of 500 um^2 (about 60 pF) to vdd
+* give 3.7e6 x (60e-12)^2 = 1.3e-14, which keeps each line's noise near 1 nV/rtHz at 150 kHz.
+* The pfet gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
+* A minimum nfet across each filter resistor shorts it while settle is high, so the lines are
+* at their operating point when settle falls.
+xfl1 pload_raw fl1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl2 fl1 fl2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl3 fl2 fl3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl4 fl3 fl4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl5 fl4 fl5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl6 fl5 fl6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl7 fl6 fl7 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl8 fl7 fl8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl9 fl8 fl9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfl10 fl9 pload vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcl1 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl2 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl3 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl4 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl5 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl6 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl7 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xbl pload_raw settle pload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xff1 pfol_raw ff1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff2 ff1 ff2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff3 ff2 ff3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff4 ff3 ff4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff5 ff4 ff5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff6 ff5 ff6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff7 ff6 ff7 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff8 ff7 ff8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff9 ff8 ff9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff10 ff9 pfol vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcf1 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf2 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf3 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf4 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf5 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf6 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf7 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xbf pfol_raw settle pfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xfc1 pcasc_raw fc1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc2 fc1 fc2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc3 fc2 fc3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc4 fc3 fc4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc5 fc4 fc5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc6 fc5 fc6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc7 fc6 fc7 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc8 fc7 fc8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc9 fc8 fc9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc10 fc9 pcasc vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcc1 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc2 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc3 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc4 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc5 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc6 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc7 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xbc pcasc_raw settle pcasc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends puncap_bias
