@@ -12,9 +12,10 @@ cso so 0 1u
 
 * gate drive
 * fb is tied to the gate, so that Cf carries no signal and only the array's own gate capacitance is measured.
+* settle_n is held at vdd, its level at the operating point, so the cascode gate filter is in place.
 vtest drive 0 dc 0 ac 1
 ccouple drive gate 1u
-xdut gate so gate iref 0 puncap_input
+xdut gate so gate iref vdd 0 puncap_input
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ let ibias_ua = @m.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
 print ibias_ua
 
 * voltage injection
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let vforward = v(fb)
 let vreturn = v(so)
 write loop_voltage.raw vforward vreturn
@@ -33,7 +33,7 @@ write loop_voltage.raw vforward vreturn
 * current injection
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let iforward = -i(vprobe)
 write loop_current.raw iforward
 .endc

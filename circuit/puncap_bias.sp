@@ -25,11 +25,12 @@ xdegeneration ns vss vss sky130_fd_pr__res_high_po w=1 l=21.5
 
 * start-up
 * With no current in the core, start is pulled to vdd and the kick nfet pulls pgate down, which
-* drives current into the core. Once the core runs, the sense nfet (a fifth of the diode, 2 uA)
-* outsinks the two long pullups (under 1 uA) and start falls to vss, so the kick draws nothing.
-xpullup2 pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpullup1 start vss pu vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense start ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* drives current into the core. Once the core runs, the sense nfet (half the diode, 5 uA)
+* outsinks the three long pullups (under 1 uA at ff and -40 C) and start falls to vss, so the kick draws nothing.
+xpullup3 pu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullup2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullup1 start vss pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense start ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * iref, 2 x the core current (20 uA) into the input's replica and cascode gate

@@ -1,27 +1,30 @@
 * puncap_settle
 * Power-on pulse: settle is high from power-up until the bias has charged a timing capacitor
 * with its ichg current, then rests at vss. At a DC operating point ichg stands at vdd, so
-* .op, .ac and .noise see settle low and both bypasses off.
+* .op, .ac and .noise see settle low, settle_n high and every bypass off.
 
-.subckt puncap_settle vdd vss ichg settle
+.subckt puncap_settle vdd vss ichg settle settle_n
 
-* timing capacitor, 4 nfet gates of 900 um^2 (about 30 pF in inversion) on ichg
-* 1 uA of ichg reaches the first inverter's threshold 10 to 15 us after the core starts,
-* so settle falls after the end of a 10 us ramp and before the startup bench's 30 us.
+* timing capacitor, 6 nfet gates of 900 um^2 (about 45 pF in inversion) on ichg
+* 1 uA of ichg reaches the first inverter's threshold 15 to 20 us after the core starts, so settle
+* falls 10 us or more after the end of a 10 us ramp, once the cascode gates and the pcasc line have
+* followed their references to within a millivolt, and before the startup bench's 30 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct4 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct5 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct6 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * first inverter, l=4 so that its crossing current while ichg rises slowly stays near 10 uA
 * The pfet is four times wider than the nfet to lift the threshold towards vdd/2 against its 1 V of |Vth|.
 xn1 s1 ichg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 s1 ichg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* two minimum inverters square the edge; settle drives four minimum bypass gates
-xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 settle s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 settle s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two minimum inverters square the edge; settle drives four minimum bypass gates and settle_n one
+xn2 settle_n s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 settle_n s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 settle settle_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 settle settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends puncap_settle

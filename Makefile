@@ -1,0 +1,39 @@
+# puncap: low-noise capacitive-antenna preamplifier
+#
+#   make          every bench at the typical corner, with its figures and the rows it judges
+#   make test     the measurement package's tests, then `signoff run` on each configuration in signoff/
+#   make tables   device tables (gm/ID, fT, VGS, VDsat, gamma, flicker) under build/tables
+#   make input    rewrites circuit/puncap_input.sp from circuit/gen_input.py
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BENCHES := ac noise loop startup tone incap dc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include tools/tables.mk
+
+.PHONY: all typical test pytest signoff input pending
+
+all: typical
+
+typical:
+	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/puncap.toml $$bench --corner tt; done
+
+input:
+	$(PYTHON) circuit/gen_input.py
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; mkdir -p build; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	done
+
+pending:
+	@cat signoff/pending
