@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from puncap import loop, noise, response, tone
+from puncap import contrib, loop, noise, response, tone
 from puncap.rawfile import read_plot
 
 NOISE_PLOT = "Noise Spectral Density Curves"
@@ -70,6 +70,18 @@ def loop_figures(options):
     return {"pm_deg": margin, "ugf_mhz": crossing / 1e6}
 
 
+def contrib_figures(options):
+    figures = {}
+    for path, label in zip(options.raw, options.labels):
+        plot = read_plot(raw_path(path), NOISE_PLOT)
+        if len(plot["frequency"]) != 1:
+            raise ValueError(f"{plot.path}: one frequency point is expected, found {len(plot['frequency'])}")
+        vectors = {name: float(plot[name][0].real) for name in plot.vectors if name != "frequency"}
+        for group, density in sorted(contrib.grouped_at_input(vectors).items()):
+            figures[f"{group}_{label}_nv"] = density * 1e9
+    return figures
+
+
 def parse_arguments(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m puncap.post",
                                      description="Print testbench figures from ngspice ASCII raw files "
@@ -112,7 +124,16 @@ def parse_arguments(arguments):
                              help="current into the forward network, run 2")
     parser_loop.set_defaults(compute=loop_figures)
 
-    return parser.parse_args(arguments)
+    # contributions
+    parser_contrib = kinds.add_parser("contrib", help="noise of each block referred to the input")
+    parser_contrib.add_argument("--raw", required=True, nargs="+", help="one-point noise plots with ptspersum")
+    parser_contrib.add_argument("--labels", required=True, nargs="+", help="a label for each raw file")
+    parser_contrib.set_defaults(compute=contrib_figures)
+
+    options = parser.parse_args(arguments)
+    if options.kind == "contrib" and len(options.raw) != len(options.labels):
+        parser.error("give one label for each raw file")
+    return options
 
 
 def main(arguments=None):

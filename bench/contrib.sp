@@ -1,0 +1,31 @@
+* puncap noise contributions bench
+.include circuit/puncap_core.sp
+.include circuit/puncap.sp
+
+* supply and antenna
+vdd vdd 0 {vdd}
+vemf emf 0 dc 0 ac 1
+ca emf in 15p
+cp in 0 60p
+
+* amplifier and its load
+xdut vdd 0 in out puncap
+rl out 0 10k
+cl out 0 10p
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* bias current at this operating point
+op
+let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+print ibias_ua
+
+* device contributions at the band edge and at 1 MHz
+noise v(out) vemf lin 1 150k 150k 1
+write contrib_150k.raw noise1.all
+noise v(out) vemf lin 1 1meg 1meg 1
+write contrib_1meg.raw noise2.all
+.endc
+.end
