@@ -24,11 +24,11 @@ xcf4 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 
 * cascode gate replica
 * One diode-connected input unit at 20 uA (a quarter of the unit current) sets VGS_in less about 40 mV.
-* The res_high_po shift adds iref x 16.6 kOhm, about 0.33 V, which holds the input VDS near 0.2 V (VDsat 0.08 V at tt).
-* iref rises with temperature (constant gm), so the shift grows while the room under so shrinks at 105 C: 16.6 kOhm
-* splits the bottom headroom so that the input keeps about 80 mV at ss and -40 C and the cascode about 40 mV at ff and 105 C.
+* The res_high_po shift adds iref x 15.6 kOhm, about 0.31 V, which holds the input VDS near 0.2 V (VDsat 0.08 V at tt).
+* iref rises with temperature (constant gm), so the shift grows while the room under so shrinks at 105 C: 15.6 kOhm
+* splits the bottom headroom so that the input and its cascode each keep 50 mV or more at every corner.
 xrin rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
-xrsh iref rn vss sky130_fd_pr__res_high_po w=1 l=51
+xrsh iref rn vss sky130_fd_pr__res_high_po w=1 l=48
 """
 
 CAPACITOR = ("xcg{index} vss ncg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 "
