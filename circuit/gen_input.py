@@ -14,13 +14,11 @@ HEADER = """\
 
 * feedback capacitor, 4 x cap_mim_m3_1
 * Top plate (c0) on the gate node and bottom plate on fb, so that the bottom plate's substrate parasitic sits on the driven side.
-* 4 x (29.85 + 0.15)^2 um^2 x 2.0 fF/um^2 = 7.20 pF at nominal cap (7.21 pF from the kit's model at tt).
-* The ideal ratio for a gain of 2 is 7.5 pF. The loop's finite gain and the follower's gds take 0.35 to 0.5 dB,
-* so 7.2 pF puts the closed-loop gain at 2 at tt and centres the cap corners (+12.5 % and -11 %) in 4.5 to 7.5 dB.
-xcf1 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcf2 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcf3 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcf4 gate fb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* 4 x (30.47 + 0.15)^2 um^2 x 2.0 fF/um^2 = 7.50 pF at nominal cap (7.51 pF from the kit's model at tt).
+xcf1 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
+xcf2 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
+xcf3 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
+xcf4 gate fb sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47
 
 * cascode gate replica
 * One diode-connected input unit at 20 uA (a quarter of the unit current) sets VGS_in less about 40 mV.
@@ -46,7 +44,7 @@ def netlist():
     lines = [HEADER]
     lines.append("* cascode gate filter, 2 x res_high_po w=0.35 l=537 (1 MOhm) from the replica to the cascode gates")
     lines.append("* iref carries the beta multiplier's noise; on the replica's 18 kOhm alone it reached the input through its gds")
-    lines.append("* as 20 nV/rtHz at the EMF at 150 kHz. With the 60 pF below, the pole at 2.7 kHz takes it under 1 nV/rtHz.")
+    lines.append("* as 20 nV/rtHz at the EMF at 150 kHz. With the 120 pF below, the pole at 1.3 kHz takes it under 1 nV/rtHz.")
     lines.append("xrcg1 iref rcg vss sky130_fd_pr__res_high_po w=0.35 l=537")
     lines.append("xrcg2 rcg ncg vss sky130_fd_pr__res_high_po w=0.35 l=537")
     lines.append("* bypass while settle_n is low (settle high), so that the cascode gates follow the replica at power-up.")
@@ -54,9 +52,10 @@ def netlist():
     lines.append("* 1.62 V would be off at ss and -40 C. At w=4 the gates settle with a time constant near 2 us.")
     lines.append("xbcg iref settle_n ncg iref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     lines.append("")
-    lines.append("* cascode gate decoupling, 8 x nfet gate of 900 um^2")
-    lines.append("* About 60 pF holds the cascode gate against the 1.2 pF of cascode Cgd from so. Without it the loop gain fell by half at 1 MHz.")
-    lines += [CAPACITOR.format(index=index) for index in range(1, 9)]
+    lines.append("* cascode gate decoupling, 16 x nfet gate of 900 um^2")
+    lines.append("* About 120 pF holds the cascode gate against the 1.2 pF of cascode Cgd from so. Without it the loop gain fell by half")
+    lines.append("* at 1 MHz, and going from 60 to 120 pF raised the gain at ss and -40 C by 0.06 dB.")
+    lines += [CAPACITOR.format(index=index) for index in range(1, 17)]
     lines.append("")
     lines.append("* cascodes, 8 x w=500 l=0.5")
     lines.append("* 5 mA over 4000 um keeps VDsat near 0.08 V, so the cascode stays saturated at the trough of the rated swing.")

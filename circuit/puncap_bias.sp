@@ -65,10 +65,12 @@ xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
 xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate-line filters, R x C^2 of 1e-14 F^2 Ohm or more
-* 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with 7 lvt pfet gates of 500 um^2 (about 60 pF) to vdd
-* give 3.7e6 x (60e-12)^2 = 1.3e-14, which keeps each line's noise near 1 nV/rtHz at 150 kHz.
-* The pfet gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
+* gate-line filters
+* 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.
+* pload and pcasc take 8 gates (61 pF, R x C^2 = 1.4e-14 F^2 Ohm), which keeps each line near 1 nV/rtHz at 150 kHz.
+* pfol takes 16 (122 pF) because the source's 1 pF of Cgd couples out onto the line: with 26 pF the line
+* followed out by 4 % and the source's gm turned that into a 0.2 dB loss of gain into 10 kOhm.
+* The gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
 * A minimum nfet across each filter resistor shorts it while settle is high, so the lines are
 * at their operating point when settle falls.
 xfl1 pload_raw fl1 vss sky130_fd_pr__res_high_po w=0.35 l=400
@@ -81,13 +83,14 @@ xfl7 fl6 fl7 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfl8 fl7 fl8 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfl9 fl8 fl9 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfl10 fl9 pload vss sky130_fd_pr__res_high_po w=0.35 l=400
-xcl1 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl2 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl3 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl4 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl5 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl6 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcl7 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcl1 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl2 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl3 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl4 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl5 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl6 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl7 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl8 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbl pload_raw settle pload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xff1 pfol_raw ff1 vss sky130_fd_pr__res_high_po w=0.35 l=400
@@ -100,13 +103,22 @@ xff7 ff6 ff7 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xff8 ff7 ff8 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xff9 ff8 ff9 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xff10 ff9 pfol vss sky130_fd_pr__res_high_po w=0.35 l=400
-xcf1 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf2 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf3 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf4 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf5 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf6 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcf7 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcf1 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf2 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf3 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf4 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf5 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf6 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf7 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf8 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf9 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf10 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf11 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf12 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf13 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf14 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf15 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf16 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbf pfol_raw settle pfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xfc1 pcasc_raw fc1 vss sky130_fd_pr__res_high_po w=0.35 l=400
@@ -119,13 +131,14 @@ xfc7 fc6 fc7 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfc8 fc7 fc8 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfc9 fc8 fc9 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfc10 fc9 pcasc vss sky130_fd_pr__res_high_po w=0.35 l=400
-xcc1 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc2 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc3 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc4 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc5 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc6 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xcc7 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=10 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xcc1 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc2 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc3 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc4 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc5 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc6 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc7 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcc8 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbc pcasc_raw settle pcasc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends puncap_bias

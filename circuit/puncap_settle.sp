@@ -5,16 +5,20 @@
 
 .subckt puncap_settle vdd vss ichg settle settle_n
 
-* timing capacitor, 6 nfet gates of 900 um^2 (about 45 pF in inversion) on ichg
-* 1 uA of ichg reaches the first inverter's threshold 15 to 20 us after the core starts, so settle
-* falls 10 us or more after the end of a 10 us ramp, once the cascode gates and the pcasc line have
-* followed their references to within a millivolt, and before the startup bench's 30 us.
+* timing capacitor, 10 nfet gates of 900 um^2 (about 75 pF in inversion) on ichg
+* 1 uA of ichg reaches the first inverter's threshold 20 to 30 us after the core starts. The cascode gates
+* (120 pF behind the replica's 19 kOhm) and the pcasc line need that long to come within a millivolt of
+* their references at ss and -40 C; settle falling at 20 us left so drifting by 1.5 mV in 10 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct4 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct5 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct6 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct7 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct8 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct9 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xct10 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * first inverter, l=4 so that its crossing current while ichg rises slowly stays near 10 uA
 * The pfet is four times wider than the nfet to lift the threshold towards vdd/2 against its 1 V of |Vth|.
