@@ -4,6 +4,7 @@
 #   make test     the measurement package's tests, then `signoff run` on each configuration in signoff/
 #   make tables   device tables (gm/ID, fT, VGS, VDsat, gamma, flicker) under build/tables
 #   make input    rewrites circuit/puncap_input.sp from circuit/gen_input.py
+#   make contributions   noise of each block referred to the EMF at tt and ss_hot
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -13,12 +14,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include tools/tables.mk
 
-.PHONY: all typical test pytest signoff input pending
+.PHONY: all typical test pytest signoff input pending contributions
 
 all: typical
 
 typical:
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/puncap.toml $$bench --corner tt; done
+
+contributions:
+	@set -e; for corner in tt ss_hot; do $(SIGNOFF) sim signoff/puncap.toml contrib --corner $$corner; done
 
 input:
 	$(PYTHON) circuit/gen_input.py

@@ -27,9 +27,11 @@ xdegeneration ns vss vss sky130_fd_pr__res_high_po w=1 l=21.5
 * With no current in the core, start is pulled to vdd and the kick nfet pulls pgate down, which
 * drives current into the core. Once the core runs, the sense nfet (half the diode, 5 uA)
 * outsinks the three long pullups (under 1 uA at ff and -40 C) and start falls to vss, so the kick draws nothing.
-xpullup3 pu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpullup2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpullup1 start vss pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pullups are 0.5 um wide because the kit's pfet_01v8 bin for W = 1 um, L = 6 to 8 um has a negative
+* Pclm at ss, which ngspice rejects when model checks are on.
+xpullup3 pu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpullup2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpullup1 start vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsense start ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

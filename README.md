@@ -1,0 +1,116 @@
+# puncap
+
+puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance, with 60 pF of cable and pad parasitic on the input node. A 7.5 pF MIM capacitor from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching: its 52 to 58 pF of gate capacitance lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin)/Ca, as in section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS".
+
+Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. No block is drawn yet.
+
+## Block diagram
+
+```
+ EMF --||-- in ---+------------+----------------------+ fb ----- (so and fb joined in puncap)
+      Ca 15p      | Cp 60p     +---- Cf 7.5p ---------+
+                 ---           +---- R 5 MOhm --------+  (puncap_feedback, bypassed while settle is high)
+                 vss           |
+                        gate --+ 64 x nfet -- cascode -- so --+-- follower --- out --+-- 10p || 10k
+                                          (gate ncg from a    |   (16 x lvt pfet,    |
+                                           filtered replica)  |    body on out)      |
+                                               cascoded pfet load (pload, pcasc)   source (pfol)
+
+ puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica
+ puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
+```
+
+The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs.
+
+## Results
+
+Every row of the specification at every corner, from the schematic, as the last sign-off run gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| noise_1mhz | ≤ 10 | nV/rtHz | 6.987 met | 6.731 met | 8.114 met | 6.123 met | 7.37 met |
+| noise_band | ≤ 15 | uVrms | 9.527 met | 9.203 met | 10.91 met | 8.506 met | 10.05 met |
+| gain | ≥ 4.5 and ≤ 7.5 | dB | 5.718 met | 4.639 met | 4.717 met | 6.751 met | 6.766 met |
+| flatness | ≤ 0.5 | dB | 0.01934 met | 0.02792 met | 0.02815 met | 0.01004 met | 0.01058 met |
+| hp_corner | ≤ 20 | kHz | 3.897 met | 3.237 met | 3.012 met | 5.115 met | 4.754 met |
+| phase_margin | ≥ 50 | deg | 66.58 met | 68.22 met | 67.21 met | 65.9 met | 65.56 met |
+| bias_settle | ≤ 10 | % | 0.01987 met | 0.0601 met | 0.04903 met | 0.003569 met | 0.01295 met |
+| supply_current | ≤ 7 | mA | 6.437 met |  |  |  |  |
+| input_cap | ≥ 27.5 and ≤ 82.5 | pF | 54.2 met | 54.08 met | 51.83 met | 58.12 met | 58.23 met |
+| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met |  |  |  |  |
+| tone | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met | 4.608 met | 4.709 met | 6.748 met | 6.747 met |
+| model_agreement | ≤ 1.5 | dB | not built | not built | not built | not built | not built |
+| bias_mismatch | ≤ 0.05 |  | 0.01352 met, 20 samples |  |  |  |  |
+| out_dc_mismatch | ≤ 0.01 | V | 0.002266 met, 20 samples |  |  |  |  |
+| hd3 (stretch) | ≤ -60 | dBc | -79.36 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 6.987 met |  |  |  |  |
+| tone_headroom | ≥ 0 | mV | 114.3 met | 50.91 met | 95.89 met | 92.37 met | 59.3 met |
+
+The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). tone_headroom is the project's own row: the smallest vds - vdsat over the rated 0.3 Vpp output of the six devices listed below, at that corner's own bias current.
+
+The gain margin is smallest at ss_cold, where the cap-high corner alone takes the ideal gain to 5.0 dB. The loop's finite gain at 1 MHz (about 45) and the follower's loss into 10 kOhm take 0.4 dB more.
+
+### Headroom
+
+vds - vdsat in mV at the worse peak of the rated output, from the tone bench of the same run (schematic).
+
+| Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input unit | 114 | 85 | 141 | 92 | 145 |
+| Input cascode | 209 | 343 | 130 | 274 | 59 |
+| Load | 141 | 104 | 162 | 129 | 177 |
+| Load cascode | 352 | 344 | 96 | 578 | 304 |
+| Follower | 898 | 1169 | 813 | 965 | 611 |
+| Follower source | 400 | 51 | 301 | 507 | 744 |
+
+### Noise by block
+
+Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`signoff sim signoff/puncap.toml contrib --corner tt`, schematic). Groups add in power.
+
+| Group | tt 150 kHz | tt 1 MHz | ss_hot 150 kHz | ss_hot 1 MHz |
+|---|---|---|---|---|
+| Input array | 11.0 | 6.59 | 12.0 | 7.61 |
+| Feedback resistor | 3.97 | 0.75 | 4.19 | 0.87 |
+| Load | 2.43 | 1.99 | 2.90 | 2.44 |
+| Bias, its mirrors and line filters | 2.10 | 0.34 | 2.23 | 0.39 |
+| Input cascodes | 0.85 | 0.42 | 0.74 | 0.38 |
+| Follower source | 0.63 | 0.55 | 0.77 | 0.69 |
+| Follower | 0.48 | 0.45 | 0.63 | 0.61 |
+| Replica and cascode gate filter | 0.39 | 0.06 | 0.35 | 0.05 |
+
+## Using it
+
+You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. It must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs every bench at tt and prints its figures and the rows it judges. |
+| `make test` | Runs the measurement package's tests, then `signoff run` on each configuration in `signoff/`. |
+| `make tables` | Writes the device tables (gm/ID, fT, VGS, VDsat, gamma, flicker at 150 kHz and 1 MHz) to `build/tables/`. |
+| `make input` | Rewrites `circuit/puncap_input.sp` from `circuit/gen_input.py`. |
+| `signoff sim signoff/puncap.toml BENCH --corner C` | Runs one bench at one corner while you design. |
+
+`.ci/run` installs what it uses and calls `make test`. Its last complete run took the time given under Continuous integration.
+
+## Ports
+
+| Cell | Ports | Contents |
+|---|---|---|
+| puncap | vdd vss in out | puncap_core with so and fb joined |
+| puncap_core | vdd vss in out so fb | The blocks and their estimated wire loads. The loop bench breaks it between so and fb. |
+| puncap_input | gate so fb iref settle_n vss | 64 input units with 4 edge dummies, 8 cascodes, the cascode gate replica and its filter, and Cf |
+| puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load with an lvt cascode |
+| puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
+| puncap_follower | vdd vss so out pfol | 16 pfet_01v8_lvt follower units (body on out) and their 1.2 mA source |
+| puncap_bias | vdd vss settle pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica and three filtered gate lines |
+| puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor charged by ichg |
+
+Compared with the plan, puncap_input gains settle_n for its cascode gate filter, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, and puncap_settle takes ichg from the bias and gives settle_n.
+
+## Open items
+
+`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, and the crossing runs. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+
+## Continuous integration
+
+`.ci/run` on a clean clone: see the last line of this section for the measured time.
