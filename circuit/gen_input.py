@@ -58,11 +58,13 @@ def netlist():
     lines += [CAPACITOR.format(index=index) for index in range(1, 17)]
     lines.append("")
     lines.append("* cascodes, 8 x w=500 l=0.5")
-    lines.append("* 5 mA over 4000 um keeps VDsat near 0.08 V, so the cascode stays saturated at the trough of the rated swing.")
+    lines.append("* 5 mA over 4000 um (1.25 uA/um, gm/ID near 17 in the L=0.5 table at tt) keeps VDsat near 0.08 V,")
+    lines.append("* so the cascode stays saturated at the trough of the rated swing.")
     lines += [CASCODE.format(index=index) for index in range(1, CASCODES + 1)]
     lines.append("")
     lines.append("* input array, 64 x w=140 l=1")
-    lines.append("* 8960 um at l=1 gives 38 pF of gate at 5 mA and gm/ID near 19, inside the 27.5 to 82.5 pF of the noise match.")
+    lines.append("* 5 mA over 8960 um at l=1 is 0.56 uA/um, gm/ID 18.9 and 95 mS at tt (the L=1 table gives gm/ID 20 at 0.40 uA/um")
+    lines.append("* and gamma 1.7). The gate is 54 pF at the operating point, inside the 27.5 to 82.5 pF of the noise match.")
     lines.append("* Units are repeated rather than multiplied so that each one draws its own mismatch.")
     lines += [UNIT.format(index=index) for index in range(1, UNITS + 1)]
     lines.append("")

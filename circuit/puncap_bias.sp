@@ -1,6 +1,4 @@
 * puncap_bias
-* Constant-gm beta multiplier with its start-up, the mirrors that set every current of the chain,
-* and three RC-filtered gate lines (pload, pcasc, pfol), each bypassed while settle is high.
 
 .subckt puncap_bias vdd vss settle pload pcasc pfol iref ichg
 

@@ -3,8 +3,8 @@
 .subckt puncap_load vdd so pload pcasc
 
 * current source, 4 x w=500 l=2
-* pfet_01v8 at 5 mA over 2000 um runs at about 0.35 V of overdrive, so its gm stays near a quarter of the input's.
-* l=2 keeps its flicker current under a third of the input's at 150 kHz.
+* 5 mA over 2000 um (2.5 uA/um, past gm/ID 10 at 0.56 uA/um in the L=2 table) gives VSG 1.41 V and VDsat 0.34 V at tt,
+* so the load's gm (26 mS) stays near a quarter of the input's. l=2 keeps its flicker under a quarter of the input's at 150 kHz.
 xld1 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
 xld2 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
 xld3 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058

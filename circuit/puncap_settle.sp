@@ -1,7 +1,4 @@
 * puncap_settle
-* Power-on pulse: settle is high from power-up until the bias has charged a timing capacitor
-* with its ichg current, then rests at vss. At a DC operating point ichg stands at vdd, so
-* .op, .ac and .noise see settle low, settle_n high and every bypass off.
 
 .subckt puncap_settle vdd vss ichg settle settle_n
 
