@@ -17,6 +17,8 @@ xct8 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 p
 xct9 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct10 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
+* At a DC operating point ichg stands at vdd, so .op, .ac and .noise see settle low and every bypass off.
+
 * first inverter, l=4 so that its crossing current while ichg rises slowly stays near 10 uA
 * The pfet is four times wider than the nfet to lift the threshold towards vdd/2 against its 1 V of |Vth|.
 xn1 s1 ichg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
