@@ -30,6 +30,8 @@ save @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xload.
 save @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vdsat]
+* The step stays at 4 ns from power-up. With a 50 ns step while settling, so drifted 5.4 mV from 40 to 50 us
+* at tt against 0.3 mV at 4 ns, an integration error that the 5 MOhm input node keeps for hundreds of us.
 tran 4n 70u
 
 * settled before the tone

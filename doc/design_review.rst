@@ -70,7 +70,7 @@ Plan review
    * - R11
      - minor
      - About 78 ngspice runs might not fit the CI time.
-     - Coarse step while the tone bench settles, 64 unit instances, the start-up fault on the short startup bench.
+     - 64 unit instances, and the start-up fault on the short startup bench. The tone bench keeps its 4 ns step from power-up, because a 50 ns step while settling left an integration error of 5.4 mV on so at tt (doc/notes/tone_step.rst). It takes about 16 s a corner.
      - The timed CI run is recorded in the README.
 
 Second review of the plan
