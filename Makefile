@@ -6,6 +6,7 @@
 #   make input    rewrites circuit/puncap_input.sp from circuit/gen_input.py
 #   make contributions   noise of each block referred to the EMF at tt and ss_hot
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac noise loop startup tone incap dc
@@ -35,8 +36,10 @@ pytest:
 signoff:
 	@set -e; mkdir -p build; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config 2>&1 | tee $$log; \
+	  test $${PIPESTATUS[0]} -eq 0; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
 pending:
