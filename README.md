@@ -24,7 +24,7 @@ The loop is closed around the input stage. The stage output `so` sits at the inp
 
 ## Results
 
-Every row of the specification at every corner, from the schematic, as the last sign-off run gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+Every row of the specification at every corner, from the schematic, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Every row of the specification at every corner, from the schematic, as the last 
 | flatness | ≤ 0.5 | dB | 0.01934 met | 0.02792 met | 0.02815 met | 0.01004 met | 0.01058 met |
 | hp_corner | ≤ 20 | kHz | 3.897 met | 3.237 met | 3.012 met | 5.115 met | 4.754 met |
 | phase_margin | ≥ 50 | deg | 66.58 met | 68.22 met | 67.21 met | 65.9 met | 65.56 met |
-| bias_settle | ≤ 10 | % | 0.01987 met | 0.0601 met | 0.04903 met | 0.003569 met | 0.01295 met |
-| supply_current | ≤ 7 | mA | 6.437 met |  |  |  |  |
+| bias_settle | ≤ 10 | % | 0.01991 met | 0.05989 met | 0.04905 met | 0.00351 met | 0.01297 met |
+| supply_current | ≤ 7 | mA | 6.436 met |  |  |  |  |
 | input_cap | ≥ 27.5 and ≤ 82.5 | pF | 54.2 met | 54.08 met | 51.83 met | 58.12 met | 58.23 met |
 | tone_tt | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met |  |  |  |  |
 | tone | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met | 4.608 met | 4.709 met | 6.748 met | 6.747 met |
@@ -90,7 +90,6 @@ You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk 
 | `make input` | Rewrites `circuit/puncap_input.sp` from `circuit/gen_input.py`. |
 | `signoff sim signoff/puncap.toml BENCH --corner C` | Runs one bench at one corner while you design. |
 
-`.ci/run` installs what it uses and calls `make test`. Its last complete run took the time given under Continuous integration.
 
 ## Ports
 
@@ -113,4 +112,4 @@ Compared with the plan, puncap_input gains settle_n for its cascode gate filter,
 
 ## Continuous integration
 
-`.ci/run` on a clean clone: see the last line of this section for the measured time.
+`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 37 s of wall time and 3.4 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
