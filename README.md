@@ -108,7 +108,7 @@ Compared with the plan, puncap_input gains settle_n for its cascode gate filter,
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, and the crossing runs. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, the crossing runs, and the follower source's margin at the crossing ss, -40 C with res and cap low, which is still open. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
