@@ -5,8 +5,9 @@
 * follower, 16 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
 * Bulk on out removes the body effect. The loss into 10 kOhm is set by gds/gm of the follower and its source
 * more than by gm itself (0.31 dB at ss and -40 C, the same at 1.2 and 1.5 mA), so l=1.5 trims the follower's gds.
-* 8000 um keeps gm/ID near 18 (0.09 uA/um), so VSG stays near 0.70 V at ss and -40 C, which is what
-* leaves the source in saturation at the positive peak with 1.62 V. At l=3 the source fell into triode there.
+* 8000 um keeps gm/ID near 18 (0.09 uA/um at ss and -40 C, where the L=1.5 table gives gm/ID 20 at 0.038 uA/um
+* and 15 at 0.24 uA/um), so VSG stays near 0.70 V, which is what leaves the source in saturation at the positive
+* peak with 1.62 V. At l=3 the source fell into triode there.
 xfol1 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol2 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol3 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058

@@ -20,7 +20,7 @@ OUT = ROOT / "build" / "tables"
 DEVICES = {
     "nfet_01v8": (1, (0.5, 1, 2)),
     "pfet_01v8": (-1, (0.5, 1, 2, 4)),
-    "pfet_01v8_lvt": (-1, (0.35, 0.5, 1)),
+    "pfet_01v8_lvt": (-1, (0.35, 0.5, 1, 1.5, 4)),
 }
 CORNERS = {
     "tt": ("tt", 27),
