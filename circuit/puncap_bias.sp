@@ -50,12 +50,12 @@ xsink_load4 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14
 xsink_load5 pload_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xref_load pload_raw pload_raw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
-* pfol reference: 3 x the core current (30 uA) through a 1/40 copy of the follower's source
-* The source is 8 x w=400 l=1, so 80 um at l=1 sets 1.2 mA in the follower at tt.
+* pfol reference: 3 x the core current (30 uA) through a 3/80 copy of the follower's source
+* The source is 8 x w=400 l=1, so 120 um at l=1 sets 0.8 mA in the follower at tt.
 xsink_fol1 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xsink_fol2 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xsink_fol3 pfol_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 
 * pcasc replica: the core current (10 uA) through a level shift and a copy of the load's cascode
 * pcasc = vdd - 10 uA x 46 kOhm - VSG_cascode, so the load keeps VSD = 0.46 V against its VDsat of 0.34 V

@@ -5,8 +5,8 @@
 * follower, 16 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
 * Bulk on out removes the body effect. The loss into 10 kOhm is set by gds/gm of the follower and its source
 * more than by gm itself (0.31 dB at ss and -40 C, the same at 1.2 and 1.5 mA), so l=1.5 trims the follower's gds.
-* 8000 um keeps gm/ID near 18 (0.09 uA/um at ss and -40 C, where the L=1.5 table gives gm/ID 20 at 0.038 uA/um
-* and 15 at 0.24 uA/um), so VSG stays near 0.70 V, which is what leaves the source in saturation at the positive
+* 8000 um keeps gm/ID near 19 (0.05 uA/um at ss and -40 C, where the L=1.5 table gives gm/ID 20 at 0.038 uA/um
+* and 15 at 0.24 uA/um), so VSG stays near 0.68 V, which is what leaves the source in saturation at the positive
 * peak with 1.62 V. At l=3 the source fell into triode there.
 xfol1 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol2 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
@@ -25,9 +25,11 @@ xfol14 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=1
 xfol15 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol16 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 
-* current source, 8 x w=400 l=1 from the filtered pfol line, 1.2 mA at tt
-* About 1.07 mA stays in the follower after the 10 kOhm takes its DC share.
-* 3200 um at l=1 (0.37 uA/um) keeps VDsat near 0.1 V, so out can rise to vdd - 0.15 V at the positive peak.
+* current source, 8 x w=400 l=1 from the filtered pfol line, 0.8 mA at tt
+* The gain into 10 kOhm hardly depends on this current (4.61 dB at 1.2 mA, 4.59 at 0.8 mA at ss and -40 C),
+* while the source's room at the positive peak does: at the crossing ss, -40 C, 1.62 V with res and cap low
+* 1.2 mA left it 18 mV into triode and 0.8 mA keeps 16 mV.
+* 3200 um at l=1 (0.25 uA/um) keeps VDsat near 0.09 V.
 xsrc1 out pfol vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 xsrc2 out pfol vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 xsrc3 out pfol vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=80 ad=116 as=116 pd=846.4 ps=846.4

@@ -21,7 +21,7 @@ Plan review
      - serious
      - The noise budget used textbook figures. The kit's nfet_01v8 has thermal noise of 1.6 to 2 times 4kT gm and about twice the assumed flicker, so at 3 mA ss_hot reached 11 nV/rtHz.
      - The input runs at 5 mA (5.03 mA at tt, 64 units of 140/1 um, gm/ID 18.9, 95 mS). Sizes come from ``make tables``, which gives gamma 1.68 to 2.0 and 5.0e-8 V/rtHz·um of gate flicker at 1 MHz for nfet_01v8 at L = 1 um, tt.
-     - noise bench: 6.99 nV/rtHz at tt, 8.11 at ss_hot (limit 10); band 9.53 and 10.91 uVrms. The contrib bench gives 6.59 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
+     - noise bench: 7.00 nV/rtHz at tt, 8.13 at ss_hot (limit 10); band 9.54 and 10.93 uVrms. The contrib bench gives 6.59 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
    * - R2
      - serious
      - A cascode gate at VGS_in would leave the input no VDS.
@@ -36,17 +36,17 @@ Plan review
      - serious
      - Unfiltered bias lines put 10 to 20 nV/rtHz on the load and the follower source.
      - Three lines (pload, pcasc, pfol), each with 3.7 MOhm and 61 to 122 pF of lvt gate capacitance and its own settle bypass. The cascode gate has its own 1 MOhm filter.
-     - contrib bench: bias core, mirrors and filters 2.10 nV/rtHz at 150 kHz and 0.34 at 1 MHz at tt (2.23 and 0.39 at ss_hot); follower source 0.63 and 0.55 (0.77 and 0.69). startup bench above for the filtered lines.
+     - contrib bench: bias core, mirrors and filters 2.10 nV/rtHz at 150 kHz and 0.34 at 1 MHz at tt (2.23 and 0.39 at ss_hot); follower source 0.72 and 0.64 (0.88 and 0.80). startup bench above for the filtered lines.
    * - R5
      - serious
      - The top of the stack at ss_cold and 1.62 V left the load's line at 0 to 0.1 V and the follower's source without room.
-     - Input at gm/ID 19, follower 16 lvt units of 500/1.5 um in their own n-well at 0.7 to 1.3 mA, load near 0.34 V of VDsat with a replica-set cascode gate, every headroom checked at that corner's own current.
-     - tone bench, every corner, project row tone_headroom (0 mV or more): smallest 50.9 mV (follower source, ss_cold). The crossings have not been run (pending).
+     - Input at gm/ID 19, follower 16 lvt units of 500/1.5 um in their own n-well at 0.4 to 0.9 mA, load near 0.34 V of VDsat with a replica-set cascode gate, every headroom checked at that corner's own current.
+     - tone bench, every corner, project row tone_headroom (0 mV or more): smallest 59 mV (input cascode, ff_hot), follower source 89 mV at ss_cold. One tone run at the crossing ss, -40 C, 1.62 V, res and cap low: source 16 mV, load 69 mV. The other crossings have not been run (pending).
    * - R6
      - serious
      - A single injection at the capacitor's top plate cannot measure the phase margin.
      - The loop bench breaks puncap_core between so and fb with a 0 V and a 0 A source (double injection). Its post fails when the loop gain is not positive and real at the first point or does not cross 0 dB.
-     - loop bench, every corner: 65.6 to 68.2 degrees at 39.9 to 51.1 MHz. The comparison with single injections and with the ac bench's peaking has not been run.
+     - loop bench, every corner: 67.3 to 70.3 degrees. The comparison with single injections and with the ac bench's peaking has not been run.
    * - R7
      - serious (model)
      - A model applying 4kT(2/3)gm reads the band noise 1.5 to 1.7 dB low.
@@ -61,12 +61,12 @@ Plan review
      - minor
      - At cap high the ideal gain is 4.9 to 5.0 dB, and the losses can take it to 4.6 dB.
      - Cf from four 30.5 um MIM squares, follower loss cut by a large pfol line capacitance, cascode gate held by 120 pF.
-     - ac bench 4.64 dB and tone bench 4.61 dB at ss_cold (limit 4.5); 6.75 dB at ff_cold (limit 7.5).
+     - ac bench 4.61 dB and tone bench 4.59 dB at ss_cold (limit 4.5); 6.73 dB at ff_cold (limit 7.5).
    * - R10
      - minor
      - The follower's gate-drain overlap lowers the unity-gain frequency at ss_hot.
      - Counted by simulation, not by estimate.
-     - loop bench: 40.8 MHz and 67.2 degrees at ss_hot.
+     - loop bench: 38.5 MHz and 69.0 degrees at ss_hot.
    * - R11
      - minor
      - About 78 ngspice runs might not fit the CI time.
@@ -99,7 +99,7 @@ Second review of the plan
      - serious
      - One pbias line cannot give the load 0.3 V of overdrive and the follower source 0.1 V.
      - The follower source has its own filtered line pfol, from its own reference (pfet_01v8 80/1 um at 30 uA), with its own bypass.
-     - Fixed. tone bench: the source keeps 51 to 744 mV, the load 104 to 177 mV.
+     - Fixed. tone bench: the source keeps 89 to 803 mV, the load 104 to 177 mV.
    * - S4
      - serious
      - The extracted-netlist rows sit in a configuration that judges schematics.
@@ -122,12 +122,12 @@ Review of the changed plan
      - serious
      - The first cut built Cf as 7.2 pF to centre the gain, where the specification states 7.5 pF. With 7.5 pF the ss_cold gain fell to 4.50 dB.
      - Cf is 7.5 pF again. The losses were cut instead: the pfol line went from 26 to 122 pF (the source's Cgd had moved the line with out) and the cascode gate decoupling from 60 to 120 pF.
-     - Fixed. ac bench 4.64 dB and tone bench 4.61 dB at ss_cold.
+     - Fixed. ac bench 4.61 dB and tone bench 4.59 dB at ss_cold.
    * - C2
      - serious
      - The follower runs at VSG 0.70 V at ss_cold, so its source keeps only about 30 to 50 mV at the positive peak. At the crossing ss, -40 C, 1.62 V with res and cap low the bias current is 1.3 to 1.65 times higher, and a hand estimate gives -2 to -31 mV there.
-     - None yet. A follower at L = 0.5 um gave 160 mV of source margin at ss_cold but lost 0.4 dB of gain (4.21 dB at ss_cold), and a lower follower current costs gain into 10 kOhm.
-     - Still open. tone bench: 50.9 mV at ss_cold. The crossing has not been run; listed in signoff/pending (crossing_follower_source).
+     - The follower current went from 1.2 to 0.8 mA at tt, which cost 0.02 dB at ss_cold. A follower at L = 0.5 um gave 160 mV of source margin but lost 0.4 dB of gain, and L = 1 um gave 54 mV at the crossing but left 4.55 dB at ss_cold.
+     - Fixed for this crossing. tone bench: 89 mV at ss_cold. One tone run at the crossing (the ss_cold deck with its res and cap includes changed to low, schematic): 16 mV, against -18.5 mV at 1.2 mA. The other crossings are pending.
    * - C3
      - minor
      - The gate-line filter capacitors were 26 pF each, not 60 pF, so R·C² was 2.6e-15 F²·Ohm.

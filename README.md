@@ -28,27 +28,29 @@ Every row of the specification at every corner, from the schematic, as the sign-
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| noise_1mhz | ≤ 10 | nV/rtHz | 6.987 met | 6.731 met | 8.114 met | 6.123 met | 7.37 met |
-| noise_band | ≤ 15 | uVrms | 9.527 met | 9.203 met | 10.91 met | 8.506 met | 10.05 met |
-| gain | ≥ 4.5 and ≤ 7.5 | dB | 5.718 met | 4.639 met | 4.717 met | 6.751 met | 6.766 met |
-| flatness | ≤ 0.5 | dB | 0.01934 met | 0.02792 met | 0.02815 met | 0.01004 met | 0.01058 met |
+| noise_1mhz | ≤ 10 | nV/rtHz | 7 met | 6.753 met | 8.133 met | 6.132 met | 7.379 met |
+| noise_band | ≤ 15 | uVrms | 9.542 met | 9.229 met | 10.93 met | 8.516 met | 10.06 met |
+| gain | ≥ 4.5 and ≤ 7.5 | dB | 5.691 met | 4.606 met | 4.692 met | 6.726 met | 6.747 met |
+| flatness | ≤ 0.5 | dB | 0.01949 met | 0.02884 met | 0.02834 met | 0.01003 met | 0.0104 met |
 | hp_corner | ≤ 20 | kHz | 3.897 met | 3.237 met | 3.012 met | 5.115 met | 4.754 met |
-| phase_margin | ≥ 50 | deg | 66.58 met | 68.22 met | 67.21 met | 65.9 met | 65.56 met |
-| bias_settle | ≤ 10 | % | 0.01991 met | 0.05989 met | 0.04905 met | 0.00351 met | 0.01297 met |
-| supply_current | ≤ 7 | mA | 6.436 met |  |  |  |  |
+| phase_margin | ≥ 50 | deg | 68.54 met | 70.33 met | 68.98 met | 67.81 met | 67.28 met |
+| bias_settle | ≤ 10 | % | 0.01991 met | 0.06007 met | 0.04905 met | 0.00351 met | 0.01297 met |
+| supply_current | ≤ 7 | mA | 6.017 met |  |  |  |  |
 | input_cap | ≥ 27.5 and ≤ 82.5 | pF | 54.2 met | 54.08 met | 51.83 met | 58.12 met | 58.23 met |
-| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met |  |  |  |  |
-| tone | ≥ 4.5 and ≤ 7.5 | dB | 5.715 met | 4.608 met | 4.709 met | 6.748 met | 6.747 met |
+| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | 5.688 met |  |  |  |  |
+| tone | ≥ 4.5 and ≤ 7.5 | dB | 5.688 met | 4.59 met | 4.684 met | 6.723 met | 6.729 met |
 | model_agreement | ≤ 1.5 | dB | not built | not built | not built | not built | not built |
 | bias_mismatch | ≤ 0.05 |  | 0.01352 met, 20 samples |  |  |  |  |
-| out_dc_mismatch | ≤ 0.01 | V | 0.002266 met, 20 samples |  |  |  |  |
-| hd3 (stretch) | ≤ -60 | dBc | -79.36 met |  |  |  |  |
-| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 6.987 met |  |  |  |  |
-| tone_headroom | ≥ 0 | mV | 114.3 met | 50.91 met | 95.89 met | 92.37 met | 59.3 met |
+| out_dc_mismatch | ≤ 0.01 | V | 0.002182 met, 20 samples |  |  |  |  |
+| hd3 (stretch) | ≤ -60 | dBc | -79.76 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 7 met |  |  |  |  |
+| tone_headroom | ≥ 0 | mV | 114.3 met | 84.52 met | 95.88 met | 92.37 met | 59.29 met |
 
 The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). tone_headroom is the project's own row: the smallest vds - vdsat over the rated 0.3 Vpp output of the six devices listed below, at that corner's own bias current.
 
 The gain margin is smallest at ss_cold, where the cap-high corner alone takes the ideal gain to 5.0 dB. The loop's finite gain at 1 MHz (about 45) and the follower's loss into 10 kOhm take 0.4 dB more.
+
+The follower source is the tightest device at the top of the swing. A tone bench run at the crossing ss, -40 C, 1.62 V with res and cap low (the ss_cold deck of this run with its res and cap includes changed, schematic) gave 16 mV for the source, 69 mV for the load and -48 dBc of HD3. The other crossings have not been run.
 
 ### Headroom
 
@@ -60,8 +62,8 @@ vds - vdsat in mV at the worse peak of the rated output, from the tone bench of 
 | Input cascode | 209 | 343 | 130 | 274 | 59 |
 | Load | 141 | 104 | 162 | 129 | 177 |
 | Load cascode | 352 | 344 | 96 | 578 | 304 |
-| Follower | 898 | 1169 | 813 | 965 | 611 |
-| Follower source | 400 | 51 | 301 | 507 | 744 |
+| Follower | 882 | 1152 | 796 | 952 | 596 |
+| Follower source | 448 | 89 | 353 | 549 | 803 |
 
 ### Noise by block
 
@@ -74,8 +76,8 @@ Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributi
 | Load | 2.43 | 1.99 | 2.90 | 2.44 |
 | Bias, its mirrors and line filters | 2.10 | 0.34 | 2.23 | 0.39 |
 | Input cascodes | 0.85 | 0.42 | 0.74 | 0.38 |
-| Follower source | 0.63 | 0.55 | 0.77 | 0.69 |
-| Follower | 0.48 | 0.45 | 0.63 | 0.61 |
+| Follower source | 0.72 | 0.64 | 0.88 | 0.80 |
+| Follower | 0.54 | 0.52 | 0.72 | 0.70 |
 | Replica and cascode gate filter | 0.39 | 0.06 | 0.35 | 0.05 |
 
 ## Using it
@@ -100,7 +102,7 @@ You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk 
 | puncap_input | gate so fb iref settle_n vss | 64 input units with 4 edge dummies, 8 cascodes, the cascode gate replica and its filter, and Cf |
 | puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load with an lvt cascode |
 | puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
-| puncap_follower | vdd vss so out pfol | 16 pfet_01v8_lvt follower units (body on out) and their 1.2 mA source |
+| puncap_follower | vdd vss so out pfol | 16 pfet_01v8_lvt follower units (body on out) and their 0.8 mA source |
 | puncap_bias | vdd vss settle pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica and three filtered gate lines |
 | puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor charged by ichg |
 
@@ -108,7 +110,7 @@ Compared with the plan, puncap_input gains settle_n for its cascode gate filter,
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, the crossing runs, and the follower source's margin at the crossing ss, -40 C with res and cap low, which is still open. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, and the crossing runs. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
