@@ -52,7 +52,10 @@ def main():
             flag = "met" if meets(row, value) else "**missed**"
             if "," in next(where for where in found if where.split(",")[0] == corner):
                 flag += ", 20 samples"
-            cells.append(f"{value:.4g} {flag}")
+            text = f"{value:.4g}"
+            if float(text) in (row.get("min"), row.get("max")):
+                text = f"{value:.6g}"
+            cells.append(f"{text} {flag}")
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {row['name']}{stretch} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
     return 0
