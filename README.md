@@ -43,7 +43,7 @@ Every row of the specification at every corner, from the schematic, as the sign-
 | bias_mismatch | ≤ 0.05 |  | 0.01352 met, 20 samples |  |  |  |  |
 | out_dc_mismatch | ≤ 0.01 | V | 0.002182 met, 20 samples |  |  |  |  |
 | hd3 (stretch) | ≤ -60 | dBc | -79.76 met |  |  |  |  |
-| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 7 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 6.9996 met |  |  |  |  |
 | tone_headroom | ≥ 0 | mV | 114.3 met | 84.52 met | 95.88 met | 92.37 met | 59.29 met |
 
 The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). tone_headroom is the project's own row: the smallest vds - vdsat over the rated 0.3 Vpp output of the six devices listed below, at that corner's own bias current.
@@ -114,4 +114,4 @@ Compared with the plan, puncap_input gains settle_n for its cascode gate filter,
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 37 s of wall time and 3.4 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
+`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 40 s of wall time and 3.4 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
