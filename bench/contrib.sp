@@ -21,6 +21,9 @@ set filetype=ascii
 op
 let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
 print ibias_ua
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
 
 * device contributions at the band edge and at 1 MHz
 noise v(out) vemf lin 1 150k 150k 1

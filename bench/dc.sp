@@ -19,6 +19,10 @@ set num_threads=1
 * reference operating point at full supply
 op
 let so_op = v(xdut.loop)
+let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
 
 * settled state from power-up
 * The figures are taken from the transient, because an operating point of a self-biased loop can be a false one.

@@ -23,6 +23,9 @@ set filetype=ascii
 op
 let ibias_ua = @m.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
 print ibias_ua
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
 
 * voltage injection
 ac dec 40 1 1g

@@ -24,6 +24,9 @@ let istage_op = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.
 let ibias_ua = ibias_op * 1e6
 let istage_ma = istage_op * 1e3
 print ibias_ua istage_ma
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
 
 * power-up from 0 V
 save v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]

@@ -21,6 +21,10 @@ set filetype=ascii
 * reference operating point at full supply
 op
 let so_op = v(xdut.loop)
+let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
 
 * power-up, then the tone
 save v(emf) v(out) v(xdut.loop)

@@ -49,7 +49,7 @@ def netlist():
     lines.append("xrcg2 rcg ncg vss sky130_fd_pr__res_high_po w=0.35 l=537")
     lines.append("* bypass while settle_n is low (settle high), so that the cascode gates follow the replica at power-up.")
     lines.append("* An lvt pfet with its own n-well on iref conducts at 0.75 to 0.95 V of VSG, where an nfet switch driven from")
-    lines.append("* 1.62 V would be off at ss and -40 C. At w=4 the gates settle with a time constant near 2 us.")
+    lines.append("* 1.62 V would be off at ss and -40 C. At w=4 the switch is small against the replica's 19 kOhm.")
     lines.append("xbcg iref settle_n ncg iref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     lines.append("")
     lines.append("* cascode gate decoupling, 16 x nfet gate of 900 um^2")

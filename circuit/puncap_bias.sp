@@ -68,8 +68,8 @@ xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 
 * gate-line filters
 * 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.
 * pload and pcasc take 8 gates (61 pF, R x C^2 = 1.4e-14 F^2 Ohm), which keeps each line near 1 nV/rtHz at 150 kHz.
-* pfol takes 16 (122 pF) because the source's 1 pF of Cgd couples out onto the line: with 26 pF the line
-* followed out by 4 % and the source's gm turned that into a 0.2 dB loss of gain into 10 kOhm.
+* pfol takes 16 (122 pF) because the source's 1 pF of Cgd couples out onto the line. The line follows out by
+* 0.28 % with 122 pF, and going up from 26 pF raised the gain at ss and -40 C by 0.08 dB.
 * The gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
 * A minimum nfet across each filter resistor shorts it while settle is high, so the lines are
 * at their operating point when settle falls.

@@ -3,8 +3,8 @@
 .subckt puncap_follower vdd vss so out pfol
 
 * follower, 16 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
-* Bulk on out removes the body effect. The loss into 10 kOhm is set by gds/gm of the follower and its source
-* more than by gm itself (0.31 dB at ss and -40 C, the same at 1.2 and 1.5 mA), so l=1.5 trims the follower's gds.
+* Bulk on out removes the body effect. The loss into 10 kOhm (0.25 dB at ss and -40 C) comes from gds/gm of
+* the follower and its source and from the load, and hardly moves with current, so l=1.5 trims the follower's gds.
 * 8000 um keeps gm/ID near 19 (0.05 uA/um at ss and -40 C, where the L=1.5 table gives gm/ID 20 at 0.038 uA/um
 * and 15 at 0.24 uA/um), so VSG stays near 0.68 V, which is what leaves the source in saturation at the positive
 * peak with 1.62 V. At l=3 the source fell into triode there.

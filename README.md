@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
-The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs.
+The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs. With a 10 us supply ramp the pulse ends 28.4 to 29.3 us after the ramp starts, and the chain carries no signal before then.
 
 ## Results
 
@@ -48,7 +48,7 @@ Every row of the specification at every corner, from the schematic, as the sign-
 
 The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). tone_headroom is the project's own row: the smallest vds - vdsat over the rated 0.3 Vpp output of the six devices listed below, at that corner's own bias current.
 
-The gain margin is smallest at ss_cold, where the cap-high corner alone takes the ideal gain to 5.0 dB. The loop's finite gain at 1 MHz (about 45) and the follower's loss into 10 kOhm take 0.4 dB more.
+The gain margin is smallest at ss_cold, where the cap-high corner alone takes the ideal gain to 5.0 dB. The loop's finite gain at 1 MHz (its unity-gain frequency is 37 MHz at ss_cold, loop bench) and the follower's loss into 10 kOhm take 0.4 dB more.
 
 The follower source is the tightest device at the top of the swing. A tone bench run at the crossing ss, -40 C, 1.62 V with res and cap low (the ss_cold deck of this run with its res and cap includes changed, schematic) gave 16 mV for the source, 69 mV for the load and -48 dBc of HD3. The other crossings have not been run.
 
