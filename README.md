@@ -114,4 +114,4 @@ Compared with the plan, puncap_input gains settle_n for its cascode gate filter,
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 40 s of wall time and 3.4 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
+`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 37 s of wall time and 3.3 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
