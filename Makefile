@@ -2,6 +2,7 @@
 #
 #   make          every bench at the typical corner, with its figures and the rows it judges
 #   make test     the measurement package's tests, then `signoff run` on each configuration in signoff/
+#   make setup    installs the packages that the project uses (both targets above call it first)
 #   make tables   device tables (gm/ID, fT, VGS, VDsat, gamma, flicker) under build/tables
 #   make input    rewrites circuit/puncap_input.sp from circuit/gen_input.py
 #   make contributions   noise of each block referred to the EMF at tt and ss_hot
@@ -15,14 +16,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include tools/tables.mk
 
-.PHONY: all typical test pytest signoff input pending contributions
+.PHONY: all typical test pytest signoff input pending contributions setup
+SETUP := build/setup.stamp
 
 all: typical
 
-typical:
+typical: $(SETUP)
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/puncap.toml $$bench --corner tt; done
 
-contributions:
+contributions: $(SETUP)
 	@set -e; for corner in tt ss_hot; do $(SIGNOFF) sim signoff/puncap.toml contrib --corner $$corner; done
 
 input:
@@ -30,10 +32,10 @@ input:
 
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	@set -e; mkdir -p build; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
@@ -44,3 +46,9 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt tools/setup.sh
+	tools/setup.sh
+	@mkdir -p build && touch $@

@@ -1,12 +1,13 @@
 * puncap incap bench
 .include circuit/puncap_input.sp
+.include circuit/puncap_cascode_bias.sp
 
 * supply and stage bias
-* Ideal bench sources stand in for the load and the bias at their typical values, 5.0 mA and 20 uA.
+* Ideal bench sources stand in for the load and the bias at their typical values, 5.0 mA and 80 uA.
 * The 1 H choke closes the stage as a diode at DC, and the 1 uF holds its output at AC ground.
 vdd vdd 0 {vdd}
 iload vdd so 5m
-iref vdd iref 20u
+iref vdd iref 80u
 lchoke so gate 1
 cso so 0 1u
 
@@ -15,7 +16,8 @@ cso so 0 1u
 * settle_n is held at vdd, its level at the operating point, so the cascode gate filter is in place.
 vtest drive 0 dc 0 ac 1
 ccouple drive gate 1u
-xdut gate so gate iref vdd 0 puncap_input
+xdut gate so gate ncg 0 puncap_input
+xcascode iref vdd ncg 0 puncap_cascode_bias
 
 .control
 set num_threads=1

@@ -33,9 +33,15 @@ xpullup1 start vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.
 xsense start ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* iref, 2 x the core current (20 uA) into the input's replica and cascode gate
+* iref, 8 x the core current (80 uA) into the cascode gate replica
 xsource_iref1 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xsource_iref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref3 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref4 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref5 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref6 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref7 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xsource_iref8 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * ichg, a tenth of the core current (1 uA), charges the power-on pulse's timing capacitor
 * Until the core runs it is zero, so settle stays high while the bias is down.
@@ -60,16 +66,17 @@ xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34
 * pcasc replica: the core current (10 uA) through a level shift and a copy of the load's cascode
 * pcasc = vdd - 10 uA x 46 kOhm - VSG_cascode, so the load keeps VSD = 0.46 V against its VDsat of 0.34 V
 * at tt and the cascode keeps the rest of the top headroom. The shift scales as 1/R of the core, as the
-* load's overdrive does. The copy (4 um at l=0.5, body on vdd) runs at the cascode's 2.5 uA/um.
+* load's overdrive does. The copy (8 um at l=0.5, body on vdd) runs at the cascode's 1.25 uA/um.
 xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
-xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * gate-line filters
 * 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.
 * pload and pcasc take 8 gates (61 pF, R x C^2 = 1.4e-14 F^2 Ohm), which keeps each line near 1 nV/rtHz at 150 kHz.
-* pfol takes 16 (122 pF) because the source's 1 pF of Cgd couples out onto the line. The line follows out by
-* 0.28 % with 122 pF, and going up from 26 pF raised the gain at ss and -40 C by 0.08 dB.
+* pfol takes 32 (244 pF) because the source's 1 pF of Cgd couples out onto the line, where the source's gm turns
+* the line's motion into output conductance. Going from 26 to 122 pF raised the gain at ss and -40 C by 0.08 dB,
+* and from 122 to 244 pF by 0.01 dB.
 * The gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
 * A minimum nfet across each filter resistor shorts it while settle is high, so the lines are
 * at their operating point when settle falls.
@@ -119,6 +126,22 @@ xcf13 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 
 xcf14 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcf15 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcf16 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf17 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf18 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf19 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf20 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf21 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf22 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf23 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf24 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf25 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf26 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf27 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf28 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf29 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf30 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf31 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcf32 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbf pfol_raw settle pfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xfc1 pcasc_raw fc1 vss sky130_fd_pr__res_high_po w=0.35 l=400

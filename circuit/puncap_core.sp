@@ -3,13 +3,14 @@
 .subckt puncap_core vdd vss in out so fb
 
 * signal path
-xinput in so fb iref settle_n vss puncap_input
+xinput in so fb ncg vss puncap_input
 xload vdd so pload pcasc puncap_load
 xfeedback in fb settle vss puncap_feedback
 xfollower vdd vss so out pfol puncap_follower
 
 * bias and power-on pulse
 xbias vdd vss settle pload pcasc pfol iref ichg puncap_bias
+xcascode iref settle_n ncg vss puncap_cascode_bias
 xsettle vdd vss ichg settle settle_n puncap_settle
 
 * estimated wire loads

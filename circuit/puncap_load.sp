@@ -10,11 +10,17 @@ xld2 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=
 xld3 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
 xld4 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=1058 ps=1058
 
-* cascode, 4 x w=500 l=0.5
+* cascode, 8 x w=500 l=0.5
 * The lvt cascode needs about 0.5 V less VSG than a pfet_01v8, which is what leaves pcasc above vss at ss and 1.62 V.
+* At 4 units its VDsat reached 0.29 V at ff, 105 C, 1.62 V (6.9 mA), which left it 3 mV at the top of the rated
+* swing. 4000 um brings VDsat to 0.21 V there.
 xlc1 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xlc2 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xlc3 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xlc4 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc5 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc6 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc7 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xlc8 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 
 .ends puncap_load

@@ -99,14 +99,15 @@ You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk 
 |---|---|---|
 | puncap | vdd vss in out | puncap_core with so and fb joined |
 | puncap_core | vdd vss in out so fb | The blocks and their estimated wire loads. The loop bench breaks it between so and fb. |
-| puncap_input | gate so fb iref settle_n vss | 64 input units with 4 edge dummies, 8 cascodes, the cascode gate replica and its filter, and Cf |
+| puncap_input | gate so fb ncg vss | The drawn core: 64 input units in eight rows with two dummy fingers at each row end, 8 cascodes, and Cf |
+| puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (one input unit under a res_high_po shift), its 1 MOhm filter with 120 pF of decoupling, and the filter's bypass switch |
 | puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load with an lvt cascode |
 | puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
 | puncap_follower | vdd vss so out pfol | 16 pfet_01v8_lvt follower units (body on out) and their 0.8 mA source |
 | puncap_bias | vdd vss settle pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica and three filtered gate lines |
 | puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor charged by ichg |
 
-Compared with the plan, puncap_input gains settle_n for its cascode gate filter, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, and puncap_settle takes ichg from the bias and gives settle_n.
+Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, and puncap_settle takes ichg from the bias and gives settle_n.
 
 ## Open items
 
