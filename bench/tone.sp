@@ -14,6 +14,16 @@ xdut vdd 0 in out puncap
 rl out 0 10k
 cl out 0 10p
 
+* probe fingers of the input and the cascode
+* The extracted core numbers its fingers afresh, so one finger of each is copied here, driven by ideal
+* followers of the core's own nets. They draw no current from the core and read its vds and vdsat.
+edn probe_dn 0 xdut.xcore.xinput.dn 0 1
+egate probe_gate 0 in 0 1
+eso probe_so 0 xdut.loop 0 1
+encg probe_ncg 0 xdut.xcore.ncg 0 1
+xprobe_input probe_dn probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xprobe_cascode probe_so probe_ncg probe_dn 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -28,8 +38,8 @@ end
 
 * power-up, then the tone
 save v(emf) v(out) v(xdut.loop)
-save @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe_input.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_input.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -46,8 +56,8 @@ let offset_mv = 1e3 * abs(so_50u - op1.so_op)
 print drift_mv offset_mv
 
 * headroom over the analysis window, vds - vdsat at the worse peak
-let margin_input = @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xinput.xin1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_cascode = @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xinput.xcas1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_input = @m.xprobe_input.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_input.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_cascode = @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_load = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin_load_cascode = @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xload.xlc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin_follower = @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vdsat]

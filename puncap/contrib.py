@@ -3,10 +3,12 @@
 import math
 
 # (group, block instance, device prefix); an empty prefix takes the rest of the block
+# The extracted core numbers its fingers x0, x1 and so on, so they fall in core, not input or cascode.
 GROUPS = [
     ("input", "xinput", "xin"),
     ("cascode", "xinput", "xcas"),
-    ("replica", "xinput", ""),
+    ("core", "xinput", "x"),
+    ("replica", "xcascode", ""),
     ("load", "xload", "xld"),
     ("load_cascode", "xload", "xlc"),
     ("resistor", "xfeedback", ""),

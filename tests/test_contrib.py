@@ -25,7 +25,9 @@ def plot_point(devices, gain=2.0):
 def test_groups_by_block_and_prefix():
     assert group_of(INPUT.format(7)) == "input"
     assert group_of(CASCODE) == "cascode"
-    assert group_of("onoise.m.xdut.xcore.xinput.xrin.msky130_fd_pr__nfet_01v8") == "replica"
+    assert group_of("onoise.m.xdut.xcore.xcascode.xrin2.msky130_fd_pr__nfet_01v8") == "replica"
+    assert group_of("onoise.m.xdut.xcore.xinput.x1207.msky130_fd_pr__nfet_01v8") == "core"
+    assert group_of("onoise.m.xdut.xcore.xinput.xcf1.cap") == "other"
     assert group_of("onoise.m.xdut.xcore.xload.xlc2.msky130_fd_pr__pfet_01v8_lvt") == "load_cascode"
     assert group_of("onoise.m.xdut.xcore.xfollower.xsrc3.msky130_fd_pr__pfet_01v8") == "source"
     assert group_of(RESISTOR) == "resistor"
