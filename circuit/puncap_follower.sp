@@ -2,12 +2,12 @@
 
 .subckt puncap_follower vdd vss so out pfol
 
-* follower, 16 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
+* follower, 32 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
 * Bulk on out removes the body effect. The loss into 10 kOhm (0.25 dB at ss and -40 C) comes from gds/gm of
 * the follower and its source and from the load, and hardly moves with current, so l=1.5 trims the follower's gds.
-* 8000 um keeps gm/ID near 19 (0.05 uA/um at ss and -40 C, where the L=1.5 table gives gm/ID 20 at 0.038 uA/um
-* and 15 at 0.24 uA/um), so VSG stays near 0.68 V, which is what leaves the source in saturation at the positive
-* peak with 1.62 V. At l=3 the source fell into triode there.
+* The width sets VSG, and with it the source's room at the positive peak at 1.62 V. At ss, -40 C with res and
+* cap low the source kept 15 mV with 8000 um and keeps 49 mV with 16000 um (HD3 there -49 and -58 dBc), at a cost
+* of 6 MHz of loop unity-gain frequency at ss_hot. At l=3 the source fell into triode there.
 xfol1 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol2 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol3 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
@@ -24,6 +24,22 @@ xfol13 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=1
 xfol14 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol15 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol16 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol17 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol18 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol19 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol20 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol21 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol22 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol23 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol24 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol25 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol26 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol27 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol28 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol29 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol30 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol31 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
+xfol32 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 
 * current source, 8 x w=400 l=1 from the filtered pfol line, 0.8 mA at tt
 * The gain into 10 kOhm hardly depends on this current (4.61 dB at 1.2 mA, 4.59 at 0.8 mA at ss and -40 C),
