@@ -5,9 +5,14 @@
 #   make setup    installs the packages that the project uses (both targets above call it first)
 #   make tables   device tables (gm/ID, fT, VGS, VDsat, gamma, flicker) under build/tables
 #   make input    rewrites circuit/puncap_input.sp from circuit/gen_input.py
+#   make gds      draws the input core into build/gds/puncap_input.gds
+#   make extract  extracts it and gathers its fingers into the schematic's units for the benches
+#   make layout-png      redraws doc/puncap_input_layout.png from the GDS
+#   make crossings       every bench once at the four crossings, into doc/crossings.rst (outside CI)
 #   make contributions   noise of each block referred to the EMF at tt and ss_hot
 
 SHELL := /bin/bash
+.DEFAULT_GOAL := all
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac noise loop startup tone incap dc
@@ -15,27 +20,31 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include tools/tables.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
 .PHONY: all typical test pytest signoff input pending contributions setup
 SETUP := build/setup.stamp
 
 all: typical
 
-typical: $(SETUP)
+typical: $(SETUP) extract
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/puncap.toml $$bench --corner tt; done
 
-contributions: $(SETUP)
+contributions: $(SETUP) extract
 	@set -e; for corner in tt ss_hot; do $(SIGNOFF) sim signoff/puncap.toml contrib --corner $$corner; done
 
 input:
 	$(PYTHON) circuit/gen_input.py
+
+crossings: $(SETUP) extract
 
 test: pytest signoff
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: $(SETUP) extract
 	@set -e; mkdir -p build; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \

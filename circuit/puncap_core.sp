@@ -14,10 +14,9 @@ xcascode iref settle_n ncg vss puncap_cascode_bias
 xsettle vdd vss ichg settle settle_n puncap_settle
 
 * estimated wire loads
-* The gate node's wiring is shielded, so its estimate is to vss.
-cwire_in in vss 0.5p
+* The drawn core carries the gate node and fb, so they have no estimate here. The so estimate stands for the
+* wire from the core to the load and the follower.
 cwire_so so vss 0.3p
-cwire_fb fb vss 0.2p
 cwire_out out vss 0.3p
 cwire_pload pload vdd 0.1p
 cwire_pfol pfol vdd 0.1p
