@@ -27,6 +27,12 @@ if ibias_ua < 1
   echo "error: the operating point fell into the zero-current state of the bias"
 end
 
+* extracted core
+* The benches of the extracted rows run only on the drawn core. Its units are named xm0, xm1 and so on by
+* layout/merge_fingers.py, and the schematic has no xm0, so this line voids a run on the schematic.
+let core_unit_length_um = @m.xcore.xinput.xm0.msky130_fd_pr__nfet_01v8[l] * 1e6
+print core_unit_length_um
+
 * voltage injection
 ac dec 40 1 1g
 let vforward = v(fb)
