@@ -26,9 +26,9 @@ if ibias_ua < 1
 end
 
 * extracted core
-* The benches of the extracted rows run only on the drawn core. Its units are named xm0, xm1 and so on by
-* layout/merge_fingers.py, and the schematic has no xm0, so this line voids a run on the schematic.
-let core_unit_length_um = @m.xdut.xcore.xinput.xm0.msky130_fd_pr__nfet_01v8[l] * 1e6
+* The benches of the extracted rows run only on the drawn core. Its units are named xmin1 and so on by
+* layout/merge_fingers.py, and the schematic has no xmin1, so this line voids a run on the schematic.
+let core_unit_length_um = @m.xdut.xcore.xinput.xmin1.msky130_fd_pr__nfet_01v8[l] * 1e6
 print core_unit_length_um
 
 * noise referred to the EMF source

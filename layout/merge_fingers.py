@@ -49,20 +49,23 @@ def transistors(lines):
             continue
         _, drain, gate, source, bulk, model, rest = match.groups()
         values = parameters(rest)
+        values["written_drain"] = drain
         drain, source, values = oriented(drain, source, values)
         fingers = int(values.get("nf", 1))
         key = (model.lower(), round(values["w"] / fingers, 6), values["l"], drain, gate, source, bulk)
         yield key, values, line
 
 
-def unit_fingers(schematic):
-    """The finger count of the schematic's devices for each key, which must be the same within a key."""
-    counts = {}
+def schematic_units(schematic):
+    """The names and the finger count of the schematic's devices of each key."""
+    units = {}
     for key, values, line in transistors(schematic):
         fingers = int(values.get("nf", 1))
-        if counts.setdefault(key, fingers) != fingers:
+        names, count, drain = units.setdefault(key, ([], fingers, values["written_drain"]))
+        if count != fingers:
             raise MergeError(f"the schematic's devices of one kind differ in finger count: {line}")
-    return counts
+        names.append(line.split()[0])
+    return units
 
 
 def merge(lines, schematic):
@@ -70,9 +73,10 @@ def merge(lines, schematic):
 
     Every line that is not a transistor, capacitors included, is kept as it is. Each group of fingers
     that share model, size and nets becomes as many devices as the schematic has of that kind, so each
-    keeps its own mismatch draw and its own body network.
+    keeps its own mismatch draw and its own body network. A unit takes the name of its schematic
+    device with an m after the x (xin1 becomes xmin1), so probes can tell the two netlists apart.
     """
-    units = unit_fingers(schematic)
+    units = schematic_units(schematic)
     groups = OrderedDict()
     kept = []
     for line in lines:
@@ -91,13 +95,19 @@ def merge(lines, schematic):
         model, width, length, drain, gate, source, bulk = key
         if key not in units:
             raise MergeError(f"no schematic device of {model} w/nf={width} l={length} on {drain} {gate} {source} {bulk}")
-        size = units[key]
-        if len(fingers) % size:
-            raise MergeError(f"{len(fingers)} fingers on {drain} {gate} {source} do not make units of {size}")
-        for start in range(0, len(fingers), size):
-            unit = fingers[start:start + size]
+        names, size, schematic_drain = units[key]
+        if len(fingers) != size * len(names):
+            raise MergeError(f"{len(fingers)} fingers on {drain} {gate} {source} do not make the schematic's "
+                             f"{len(names)} units of {size}")
+        # write each unit the way round that the schematic has it
+        if schematic_drain != drain:
+            drain, source = source, drain
+        for index, name in enumerate(names):
+            unit = fingers[index * size:(index + 1) * size]
             totals = {name: sum(finger[name] for finger in unit) for name in SUMMED}
-            merged.append(f"XM{len(merged)} {drain} {gate} {source} {bulk} {model} w={width * size:.6g} "
+            if schematic_drain != key[3]:
+                totals = dict(totals, ad=totals["as"], pd=totals["ps"], **{"as": totals["ad"], "ps": totals["pd"]})
+            merged.append(f"xm{name[1:]} {drain} {gate} {source} {bulk} {model} w={width * size:.6g} "
                           f"l={length:.6g} nf={size} " + " ".join(f"{name}={totals[name]:.6g}" for name in SUMMED))
 
     # write the units just before the end of the subcircuit
@@ -124,7 +134,7 @@ def main():
               f"units of {options.schematic.name}, every capacitor kept"]
     options.output.write_text("\n".join(header + merged) + "\n")
     fingers = sum(len(group) for group in groups.values())
-    devices = sum(1 for line in merged if line.startswith("XM"))
+    devices = sum(len(unit[0]) for unit in schematic_units(options.schematic.read_text().splitlines()).values())
     print(f"merge: {fingers} fingers into {devices} devices, written to {options.output}")
 
 

@@ -3,10 +3,12 @@
 import math
 
 # (group, block instance, device prefix); an empty prefix takes the rest of the block
-# The extracted core numbers its fingers x0, x1 and so on, so they fall in core, not input or cascode.
+# The extracted core's units are xmin1 and xmcas1 after the merge, and x0, x1 and so on before it.
 GROUPS = [
     ("input", "xinput", "xin"),
+    ("input", "xinput", "xmin"),
     ("cascode", "xinput", "xcas"),
+    ("cascode", "xinput", "xmcas"),
     ("core", "xinput", "x"),
     ("replica", "xcascode", ""),
     ("load", "xload", "xld"),

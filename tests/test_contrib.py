@@ -27,6 +27,8 @@ def test_groups_by_block_and_prefix():
     assert group_of(CASCODE) == "cascode"
     assert group_of("onoise.m.xdut.xcore.xcascode.xrin2.msky130_fd_pr__nfet_01v8") == "replica"
     assert group_of("onoise.m.xdut.xcore.xinput.x1207.msky130_fd_pr__nfet_01v8") == "core"
+    assert group_of("onoise.m.xdut.xcore.xinput.xmin63.msky130_fd_pr__nfet_01v8") == "input"
+    assert group_of("onoise.m.xdut.xcore.xinput.xmcas8.msky130_fd_pr__nfet_01v8") == "cascode"
     assert group_of("onoise.m.xdut.xcore.xinput.xcf1.cap") == "other"
     assert group_of("onoise.m.xdut.xcore.xload.xlc2.msky130_fd_pr__pfet_01v8_lvt") == "load_cascode"
     assert group_of("onoise.m.xdut.xcore.xfollower.xsrc3.msky130_fd_pr__pfet_01v8") == "source"

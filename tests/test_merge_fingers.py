@@ -12,7 +12,7 @@ def read(cases, name):
 def devices(lines):
     found = []
     for line in lines:
-        if line.startswith("XM"):
+        if line.startswith("xm"):
             fields = line.split()
             values = dict(field.split("=") for field in fields[6:])
             found.append((tuple(fields[1:5]), {name: float(value) for name, value in values.items()}))
@@ -31,6 +31,9 @@ def test_fingers_gather_into_schematic_units(cases):
     assert len(inputs) == 2 and len(cascodes) == 1
     assert all(unit["nf"] == 2 and unit["w"] == 10 for unit in inputs)
 
+    # each unit is named after its schematic device
+    assert [line.split()[0] for line in merged if line.startswith("xm")] == ["xmin1", "xmin2", "xmcas1"]
+
     # X1 was written the other way round, so its source area lands on dn
     assert sorted(unit["ad"] for unit in inputs) == [1 + 1, 1 + 4]
     assert sum(unit["as"] for unit in inputs) == pytest.approx(2 + 3 + 2 + 2)
@@ -47,7 +50,7 @@ def test_capacitors_are_kept(cases):
 
 def test_uneven_finger_count_fails(cases):
     lines = [line for line in read(cases, "merge_extracted.spice") if not line.startswith("X3 ")]
-    with pytest.raises(MergeError, match="do not make units of 2"):
+    with pytest.raises(MergeError, match="do not make the schematic's 2 units of 2"):
         merge(lines, read(cases, "merge_schematic.spice"))
 
 
