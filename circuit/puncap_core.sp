@@ -14,9 +14,11 @@ xcascode iref settle_n ncg vss puncap_cascode_bias
 xsettle vdd vss ichg settle settle_n puncap_settle
 
 * estimated wire loads
-* The drawn core carries the gate node and fb, so they have no estimate here. The so estimate stands for the
-* wire from the core to the load and the follower.
+* The drawn core's own wiring is in its extracted netlist. These stand for the wires between the core and the
+* schematic blocks: the gate node to the feedback resistor, fb and so to the load, the follower and the join.
+cwire_in in vss 0.5p
 cwire_so so vss 0.3p
+cwire_fb fb vss 0.2p
 cwire_out out vss 0.3p
 cwire_pload pload vdd 0.1p
 cwire_pfol pfol vdd 0.1p

@@ -40,10 +40,13 @@ def ac_figures(options):
             raise ValueError(f"{plot.path}: reference vector '{options.ref}' is zero at some frequency")
         transfer = transfer / reference
     f_lo, f_hi = options.band
+    band_min, band_max = response.gain_range_db(frequency, transfer, f_lo, f_hi)
     return {
         "gain_db": response.gain_db(frequency, transfer, options.at),
         "flatness_db": response.flatness_db(frequency, transfer, f_lo, f_hi),
         "hp_corner_khz": response.highpass_corner(frequency, transfer, options.at) / 1e3,
+        "gain_min_db": band_min,
+        "gain_max_db": band_max,
     }
 
 

@@ -52,8 +52,8 @@ def gain_db(frequency, transfer, at):
     return float(interpolate_db(frequency, gain, at))
 
 
-def flatness_db(frequency, transfer, f_lo, f_hi):
-    """Maximum minus minimum of the gain in dB over a band, edges included."""
+def band_gain_db(frequency, transfer, f_lo, f_hi):
+    """Gain in dB at every point of a band, with the edges interpolated."""
     frequency, gain = check_response(frequency, transfer)
     if not f_lo < f_hi:
         raise ResponseError(f"band {f_lo:g} Hz to {f_hi:g} Hz must run from low to high")
@@ -61,10 +61,21 @@ def flatness_db(frequency, transfer, f_lo, f_hi):
     f_hi = clip_to_sweep(frequency, f_hi, "band edge")
 
     inside = (frequency > f_lo) & (frequency < f_hi)
-    band_gain = np.concatenate((interpolate_db(frequency, gain, [f_lo]),
-                                gain[inside],
-                                interpolate_db(frequency, gain, [f_hi])))
+    return np.concatenate((interpolate_db(frequency, gain, [f_lo]),
+                           gain[inside],
+                           interpolate_db(frequency, gain, [f_hi])))
+
+
+def flatness_db(frequency, transfer, f_lo, f_hi):
+    """Maximum minus minimum of the gain in dB over a band, edges included."""
+    band_gain = band_gain_db(frequency, transfer, f_lo, f_hi)
     return float(band_gain.max() - band_gain.min())
+
+
+def gain_range_db(frequency, transfer, f_lo, f_hi):
+    """Lowest and highest gain in dB over a band, edges included."""
+    band_gain = band_gain_db(frequency, transfer, f_lo, f_hi)
+    return float(band_gain.min()), float(band_gain.max())
 
 
 def highpass_corner(frequency, transfer, reference, drop_db=3.0):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from puncap.response import ResponseError, flatness_db, gain_db, highpass_corner
+from puncap.response import ResponseError, flatness_db, gain_db, gain_range_db, highpass_corner
 
 F_LO, F_HI = 150e3, 1.7e6
 REFERENCE = 1e6
@@ -93,6 +93,31 @@ def test_band_edges_are_interpolated():
     assert flatness_db(frequency, from_db(gain), F_LO, F_HI) == pytest.approx(expected, abs=1e-12)
 
 
+# gain range over the band
+
+@pytest.mark.parametrize("peak_at, peak, dip_at, dip", [
+    (10**5.5, 0.30, 1e6, -0.12),
+    (1e6, 0.08, 10**5.5, -0.25),
+])
+def test_range_takes_dip_and_peak_in_either_order(peak_at, peak, dip_at, dip):
+    frequency = decade_grid(10e3, 10e6, 10)
+    gain = np.full_like(frequency, 4.6)
+    gain[np.argmin(abs(frequency - peak_at))] += peak
+    gain[np.argmin(abs(frequency - dip_at))] += dip
+    low, high = gain_range_db(frequency, from_db(gain), F_LO, F_HI)
+    assert low == pytest.approx(4.6 + dip, abs=1e-12)
+    assert high == pytest.approx(4.6 + peak, abs=1e-12)
+
+
+def test_range_edges_are_interpolated():
+    # a gain that falls through the band is taken at its edges, not at the grid points beyond them
+    frequency = decade_grid(10e3, 10e6, 10)
+    gain = 6.0 - 0.5 * np.log10(frequency / 1e5)
+    low, high = gain_range_db(frequency, from_db(gain), F_LO, F_HI)
+    assert low == pytest.approx(6.0 - 0.5 * np.log10(F_HI / 1e5), abs=1e-12)
+    assert high == pytest.approx(6.0 - 0.5 * np.log10(F_LO / 1e5), abs=1e-12)
+
+
 def test_band_in_wrong_order():
     frequency = decade_grid(10e3, 10e6, 10)
     with pytest.raises(ResponseError, match="must run from low to high"):
@@ -134,7 +159,7 @@ def test_command_line_ac(run_post):
                                              *AC_ARGUMENTS)
     assert code == 0, stderr
     assert stderr == ""
-    assert list(figures) == ["gain_db", "flatness_db", "hp_corner_khz"]
+    assert list(figures) == ["gain_db", "flatness_db", "hp_corner_khz", "gain_min_db", "gain_max_db"]
 
     expected_gain = -10 * np.log10(1 + (RC_CORNER / REFERENCE) ** 2)
     expected_flatness = 10 * np.log10((1 + (RC_CORNER / F_LO) ** 2) / (1 + (RC_CORNER / F_HI) ** 2))
@@ -142,6 +167,10 @@ def test_command_line_ac(run_post):
     assert figures["gain_db"] == pytest.approx(expected_gain, abs=1e-3)
     assert figures["flatness_db"] == pytest.approx(expected_flatness, abs=2e-3)
     assert figures["hp_corner_khz"] == pytest.approx(expected_corner / 1e3, rel=0.01)
+
+    # the high-pass response is lowest at the bottom edge of the band
+    assert figures["gain_min_db"] == pytest.approx(-10 * np.log10(1 + (RC_CORNER / F_LO) ** 2), abs=2e-3)
+    assert figures["gain_max_db"] == pytest.approx(-10 * np.log10(1 + (RC_CORNER / F_HI) ** 2), abs=2e-3)
 
 
 def test_command_line_ac_without_reference(run_post):
@@ -172,4 +201,4 @@ def test_command_line_uses_current_folder(run_post, cases):
     code, figures, _, stderr = run_post("ac", "--raw", "rc_ac.raw.txt", "--out", "v(out)", *AC_ARGUMENTS,
                                         folder=None, cwd=cases)
     assert code == 0, stderr
-    assert list(figures) == ["gain_db", "flatness_db", "hp_corner_khz"]
+    assert list(figures) == ["gain_db", "flatness_db", "hp_corner_khz", "gain_min_db", "gain_max_db"]
