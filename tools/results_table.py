@@ -22,11 +22,57 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def corner_of(where):
+    """The corner of a values.csv place such as "ff_hot vdd=1.62" or "tt, sigma of 20 samples"."""
+    return where.split(",")[0].split()[0]
+
+
+def source_of(runs, bench):
+    """Which netlist of puncap_input the bench's runs simulated, from the cells file of each run."""
+    folders = sorted((runs / bench).glob("*/cells.spice"))
+    if not folders:
+        return "no run"
+    extracted = ["puncap_input, extracted" in path.read_text() for path in folders]
+    if all(extracted):
+        return "extracted core"
+    return "schematic" if not any(extracted) else "mixed"
+
+
+DEVICES = [("input", "Input unit"), ("cascode", "Input cascode"), ("load", "Load"),
+           ("load_cascode", "Load cascode"), ("follower", "Follower"), ("source", "Follower source")]
+
+
+def headroom_table(runs):
+    """vds - vdsat of each device from the tone runs, five corners and the low-supply runs."""
+    folders = [runs / "tone" / corner for corner in CORNERS]
+    folders += sorted(path for path in (runs / "tone").glob("*_vdd_*") if path.is_dir())
+    margins = {}
+    for folder in folders:
+        log = folder / "run.log"
+        if not log.exists():
+            print(f"results_table: no tone run at {folder.name}", file=sys.stderr)
+            return 1
+        figures = dict(line.split(" = ") for line in log.read_text().splitlines() if line.startswith("headroom_"))
+        margins[folder.name] = {name: float(figures[f"headroom_{name}_mv"]) for name, _ in DEVICES}
+
+    print("| Device | " + " | ".join(name.replace("_vdd_", " at ") + (" V" if "_vdd_" in name else "")
+                                    for name in margins) + " |")
+    print("|---|" + "---|" * len(margins))
+    for name, label in DEVICES:
+        print(f"| {label} | " + " | ".join(f"{margins[corner][name]:.0f}" for corner in margins) + " |")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/puncap/spec/values.csv")
+    parser.add_argument("--runs", default="build/signoff/puncap/spec", type=pathlib.Path)
+    parser.add_argument("--headroom", action="store_true",
+                        help="print the tone bench's six margins at each corner instead of the rows")
     parser.add_argument("--config", nargs="+", default=["signoff/puncap.limits.toml", "signoff/puncap.toml"])
     options = parser.parse_args()
+    if options.headroom:
+        return headroom_table(options.runs)
 
     # read the rows and the figures
     rows = []
@@ -38,26 +84,29 @@ def main():
             values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
 
     # one line per row, one column per corner
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| Row | Limit | Unit | Source | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS))
     for row in rows:
         cells = []
         found = {where: value for (name, where), value in values.items() if name == row["name"]}
         for corner in CORNERS:
-            hits = [v for where, v in found.items() if where.split(",")[0] == corner]
+            hits = [v for where, v in found.items() if corner_of(where) == corner]
             if not hits:
                 cells.append("" if found else "not built")
                 continue
             value, netlist = hits[0]
             flag = "met" if meets(row, value) else "**missed**"
-            if "," in next(where for where in found if where.split(",")[0] == corner):
+            if "," in next(where for where in found if corner_of(where) == corner):
                 flag += ", 20 samples"
             text = f"{value:.4g}"
             if float(text) in (row.get("min"), row.get("max")):
                 text = f"{value:.6g}"
             cells.append(f"{text} {flag}")
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {row['name']}{stretch} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        condition = "".join(f", {key}={value}" for key, value in row.get("at", {}).items())
+        source = source_of(options.runs, row["figure"].split(".")[0]) if found else ""
+        print(f"| {row['name']}{stretch}{condition} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
+              + " | ".join(cells) + " |")
     return 0
 
 
