@@ -24,6 +24,12 @@ if ibias_ua < 1
   echo "error: the operating point fell into the zero-current state of the bias"
 end
 
+* room of the bias block's reference sinks
+let sink_load_mv = 1e3 * (@m.xdut.xcore.xbias.xsink_load1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xsink_load1.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_follower_mv = 1e3 * (@m.xdut.xcore.xbias.xsink_fol1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xsink_fol1.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_cascode_mv = 1e3 * (@m.xdut.xcore.xbias.xsink_casc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xsink_casc.msky130_fd_pr__nfet_01v8[vdsat])
+print sink_load_mv sink_follower_mv sink_cascode_mv
+
 * settled state from power-up
 * The figures are taken from the transient, because an operating point of a self-biased loop can be a false one.
 save v(xdut.loop) v(out) i(vdd) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
