@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-Unless a row says otherwise, a figure comes from the schematic through the sign-off run ``signoff run signoff/puncap.toml`` at all five corners, the same run as the README's results table. Noise figures come from ``.noise`` only.
+Unless a row says otherwise, a figure comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners, the same run as the README's results table. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
 
 Plan review
 -----------
@@ -21,32 +21,32 @@ Plan review
      - serious
      - The noise budget used textbook figures. The kit's nfet_01v8 has thermal noise of 1.6 to 2 times 4kT gm and about twice the assumed flicker, so at 3 mA ss_hot reached 11 nV/rtHz.
      - The input runs at 5 mA (5.03 mA at tt, 64 units of 140/1 um, gm/ID 18.9, 95 mS). Sizes come from ``make tables``, which gives gamma 1.68 to 2.0 and 5.0e-8 V/rtHz·um of gate flicker at 1 MHz for nfet_01v8 at L = 1 um, tt.
-     - noise bench: 7.00 nV/rtHz at tt, 8.13 at ss_hot (limit 10); band 9.54 and 10.93 uVrms. The contrib bench gives 6.59 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
+     - noise bench: 7.13 nV/rtHz at tt, 8.29 at ss_hot (limit 10); band 9.72 and 11.13 uVrms. The contrib bench gives 6.72 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
    * - R2
      - serious
      - A cascode gate at VGS_in would leave the input no VDS.
-     - The cascode gate comes from a replica: iref through 15.6 kOhm of res_high_po into one input unit. The replica node feeds the cascode gates through a 1 MOhm filter with 120 pF (see C-notes below).
-     - tone bench, every corner: input 85 to 145 mV and cascode 59 to 343 mV of vds - vdsat at the worse peak. The smallest are 85 mV (input, ss_cold) and 59 mV (cascode, ff_hot). The dc bench prints no margins; the tone bench is the one that swings the output.
+     - The cascode gate comes from a replica in puncap_cascode_bias: 80 uA of iref through 3.95 kOhm of res_high_po into four input units. The replica node feeds the cascode gates through a 1 MOhm filter with 360 pF.
+     - tone bench, every corner: input 82 to 124 mV and cascode 49 to 330 mV of vds - vdsat at the worse peak, read from probe fingers driven by the extracted core's nets. The smallest are 82 mV (input, ss_cold) and 49 mV (cascode, ff_hot).
    * - R3
      - serious
      - Through R alone the input node needs 100 to 180 us to reach VGS_in after power-up.
-     - puncap_settle holds settle high until the bias core has charged its timing capacitor. The bypasses make the input a diode and short every filter resistor meanwhile. settle falls 28.4 to 29.3 us after the start of the ramp (the startup deck with a crossing measure added, run once at each corner), so the chain carries signal from about 30 us.
-     - startup bench, every corner: worse of core and stage current error at 30 us against the full-supply .op, 0.06 % at most (limit 10 %). The tone and dc benches fail unless so moves under 1 mV in 10 us and lies within 2 mV of its .op value. The crossing ss, -40 C, res low has not been run (pending).
+     - puncap_settle holds settle high until the bias core has charged its timing capacitor. The bypasses make the input a diode and short every filter resistor meanwhile. settle falls 28.4 to 29.3 us after the start of the ramp (the startup deck with a crossing measure added, run once at each corner before the core was drawn; the pulse has not changed since), so the chain carries signal from about 30 us.
+     - startup bench, every corner: worse of core and stage current error at 30 us against the full-supply .op, 0.07 % at most (limit 10 %). The tone and dc benches fail unless so moves under 1 mV in 10 us and lies within 2 mV of its .op value. The crossings (page "Crossing corners") read 0.11 % at most.
    * - R4
      - serious
      - Unfiltered bias lines put 10 to 20 nV/rtHz on the load and the follower source.
-     - Three lines (pload, pcasc, pfol), each with 3.7 MOhm and 61 to 122 pF of lvt gate capacitance and its own settle bypass. The cascode gate has its own 1 MOhm filter.
-     - contrib bench: bias core, mirrors and filters 2.10 nV/rtHz at 150 kHz and 0.34 at 1 MHz at tt (2.23 and 0.39 at ss_hot); follower source 0.72 and 0.64 (0.88 and 0.80). startup bench above for the filtered lines.
+     - Three lines (pload, pcasc, pfol), each with 3.7 MOhm and 61 to 244 pF of lvt gate capacitance and its own settle bypass. The cascode gate has its own 1 MOhm filter with 360 pF.
+     - contrib bench: bias core, mirrors and filters 2.22 nV/rtHz at 150 kHz and 0.35 at 1 MHz at tt (2.34 and 0.40 at ss_hot); follower source 0.65 and 0.58 (0.79 and 0.72). startup bench above for the filtered lines.
    * - R5
      - serious
      - The top of the stack at ss_cold and 1.62 V left the load's line at 0 to 0.1 V and the follower's source without room.
-     - Input at gm/ID 19, follower 16 lvt units of 500/1.5 um in their own n-well at 0.4 to 0.9 mA, load near 0.34 V of VDsat with a replica-set cascode gate, every headroom checked at that corner's own current.
-     - tone bench, every corner, project row tone_headroom (0 mV or more): smallest 59 mV (input cascode, ff_hot), follower source 89 mV at ss_cold. One tone run at the crossing ss, -40 C, 1.62 V, res and cap low: source 16 mV, load 69 mV. The other crossings have not been run (pending).
+     - Input at gm/ID 19, follower 32 lvt units of 500/1.5 um in their own n-well at 0.4 to 1.2 mA, load near 0.34 V of VDsat with a replica-set cascode gate, every headroom checked at that corner's own current.
+     - tone bench, every corner, project row tone_headroom (0 mV or more): smallest 49 mV (input cascode, ff_hot), follower source 123 mV at ss_cold. Crossings: the source keeps 49.6 mV at ss, -40 C, 1.62 V with res and cap low.
    * - R6
      - serious
      - A single injection at the capacitor's top plate cannot measure the phase margin.
      - The loop bench breaks puncap_core between so and fb with a 0 V and a 0 A source (double injection). Its post fails when the loop gain is not positive and real at the first point or does not cross 0 dB.
-     - loop bench, every corner: 67.3 to 70.3 degrees. The comparison with single injections and with the ac bench's peaking has not been run.
+     - loop bench, every corner: 65.7 to 69.4 degrees. The comparison with single injections and with the ac bench's peaking has not been run.
    * - R7
      - serious (model)
      - A model applying 4kT(2/3)gm reads the band noise 1.5 to 1.7 dB low.
@@ -56,21 +56,21 @@ Plan review
      - minor
      - With 1.5 MOhm the high-pass corner reaches 19.6 kHz at ff_cold.
      - R is 5.0 MOhm (10 units of res_high_po 0.35/538 um).
-     - ac bench: 5.12 kHz at ff_cold, 3.0 to 5.1 kHz over the corners (limit 20).
+     - ac bench: 5.16 kHz at ff_cold, 3.03 to 5.16 kHz over the corners (limit 20).
    * - R9
      - minor
      - At cap high the ideal gain is 4.9 to 5.0 dB, and the losses can take it to 4.6 dB.
-     - Cf from four 30.5 um MIM squares, follower loss cut by a large pfol line capacitance, cascode gate held by 120 pF.
-     - ac bench 4.61 dB and tone bench 4.59 dB at ss_cold (limit 4.5); 6.73 dB at ff_cold (limit 7.5).
+     - Cf from four 30.5 um MIM squares, follower loss cut by a large pfol line capacitance, and the stage's output resistance raised (F2).
+     - ac bench 4.660 dB and tone bench 4.651 dB at ss_cold (limit 4.5); 6.80 dB at ff_hot (limit 7.5).
    * - R10
      - minor
      - The follower's gate-drain overlap lowers the unity-gain frequency at ss_hot.
      - Counted by simulation, not by estimate.
-     - loop bench: 38.5 MHz and 69.0 degrees at ss_hot.
+     - loop bench: 30.1 MHz and 67.5 degrees at ss_hot, with the 32 follower units and the extracted core.
    * - R11
      - minor
      - About 78 ngspice runs might not fit the CI time.
-     - 64 unit instances, and the start-up fault on the short startup bench. The tone bench keeps its 4 ns step from power-up, because a 50 ns step while settling left an integration error of 5.4 mV on so at tt (doc/notes/tone_step.rst). It takes about 16 s a corner.
+     - 64 unit instances, and the start-up fault on the short startup bench. The tone bench keeps its 4 ns step from power-up (note "Tone bench step"). The extracted core's fingers are gathered into the schematic's 88 units before simulation, because one device a finger took a tone run from 20 s to 8.5 min (note "Extracted core in the full-chain benches").
      - The timed CI run is recorded in the README.
 
 Second review of the plan
@@ -89,7 +89,7 @@ Second review of the plan
      - serious
      - At ff_hot a low VGS_in leaves the cascode out of saturation at the trough, and no row holds the margins.
      - The input is at L = 1 um (VGS_in 0.590 V at ff_hot from an .op print of the ac bench), and the replica shift was set so that both devices keep 50 mV or more. The project row tone_headroom holds the smallest margin of six devices at 0 mV or more at every corner.
-     - Fixed. tone bench: 59 mV for the cascode and 145 mV for the input at ff_hot.
+     - Fixed. tone bench: 49 mV for the cascode and 123 mV for the input at ff_hot.
    * - S2
      - serious
      - A start-up error taken against the end of a run that has not settled reads 9 % where the true error is 20 %.
@@ -99,12 +99,12 @@ Second review of the plan
      - serious
      - One pbias line cannot give the load 0.3 V of overdrive and the follower source 0.1 V.
      - The follower source has its own filtered line pfol, from its own reference (pfet_01v8 80/1 um at 30 uA), with its own bypass.
-     - Fixed. tone bench: the source keeps 89 to 803 mV, the load 104 to 177 mV.
+     - Fixed. tone bench: the source keeps 123 to 855 mV, the load 105 to 185 mV.
    * - S4
      - serious
      - The extracted-netlist rows sit in a configuration that judges schematics.
-     - The layout is not built. The analog configuration of puncap_input must hold noise_1mhz, noise_band and phase_margin with full-chain benches that fail unless the extracted netlist is loaded.
-     - Not built yet, listed in signoff/pending (extracted_rows).
+     - The drawn core is simulated from its extraction in every bench of signoff/puncap.toml. The ac, noise and loop benches probe a unit that only the extracted core has, so a run on the schematic is void.
+     - Fixed. noise_1mhz, noise_band and phase_margin are met on the extracted core at every corner. values.csv labels them schematic because the other blocks are schematic (pending, tool: extracted_label).
 
 Review of the changed plan
 --------------------------
@@ -122,19 +122,120 @@ Review of the changed plan
      - serious
      - The first cut built Cf as 7.2 pF to centre the gain, where the specification states 7.5 pF. With 7.5 pF the ss_cold gain fell to 4.50 dB.
      - Cf is 7.5 pF again. The losses were cut instead: the pfol line went from 26 to 122 pF (the source's Cgd had moved the line with out) and the cascode gate decoupling from 60 to 120 pF.
-     - Fixed. ac bench 4.61 dB and tone bench 4.59 dB at ss_cold.
+     - Fixed. ac bench 4.660 dB and tone bench 4.651 dB at ss_cold on the extracted core.
    * - C2
      - serious
      - The follower runs at VSG 0.70 V at ss_cold, so its source keeps only about 30 to 50 mV at the positive peak. At the crossing ss, -40 C, 1.62 V with res and cap low the bias current is 1.3 to 1.65 times higher, and a hand estimate gives -2 to -31 mV there.
-     - The follower current went from 1.2 to 0.8 mA at tt, which cost 0.02 dB at ss_cold. A follower at L = 0.5 um gave 160 mV of source margin but lost 0.4 dB of gain, and L = 1 um gave 54 mV at the crossing but left 4.55 dB at ss_cold.
-     - Fixed for this crossing. tone bench: 89 mV at ss_cold. One tone run at the crossing (the ss_cold deck with its res and cap includes changed to low, schematic): 16 mV, against -18.5 mV at 1.2 mA. The other crossings are pending.
+     - The follower current went from 1.2 to 0.8 mA at tt, and the follower from 16 to 32 units after the crossing runs (X1).
+     - Fixed. tone bench: 123 mV at ss_cold. Crossings: 49.6 mV at ss, -40 C, 1.62 V with res and cap low.
    * - C3
      - minor
      - The gate-line filter capacitors were 26 pF each, not 60 pF, so R·C² was 2.6e-15 F²·Ohm.
-     - 8 lvt gates of 1000 um² on pload and pcasc (61 pF), 16 on pfol (122 pF).
-     - Fixed. contrib bench: bias group 2.10 nV/rtHz at 150 kHz at tt, down from 3.63 in the first cut with 26 pF filters.
+     - 8 lvt gates of 1000 um² on pload and pcasc (61 pF), 32 on pfol (244 pF).
+     - Fixed. contrib bench: bias group 2.22 nV/rtHz at 150 kHz at tt, down from 3.63 in the first cut with 26 pF filters.
    * - C4
      - minor
      - The noise budget was not updated for Cin of 52 to 58 pF and the built Cf. The hand estimate at ss_hot rose to 9.4 nV/rtHz and 14.6 uVrms.
      - The rows are judged by .noise on the built circuit.
-     - Fixed by simulation. noise bench at ss_hot: 8.13 nV/rtHz and 10.93 uVrms.
+     - Fixed by simulation. noise bench at ss_hot: 8.29 nV/rtHz and 11.13 uVrms.
+
+Runs of the whole circuit
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - F1
+     - serious
+     - At ff, 105 C and 1.62 V the load cascode kept 3.1 mV of vds - vdsat at the positive peak (HD3 -58.6 dBc), where the five corners gave it 96 mV or more. Four lvt cascodes at 6.9 mA reached 0.29 V of VDsat.
+     - Eight cascode units, and the pcasc replica copy from 4 to 8 um so that the load's VSD stays (note "Load cascode at the fast, hot, low-supply case").
+     - Project row tone_headroom_low_supply (tone bench at 1.62 V at tt, ff_cold and ff_hot): 55.9 mV at ff_hot, where the load cascode keeps 69 mV and the input cascode is the smallest. HD3 there is -57.6 dBc and follows the input cascode's room; HD3 is a stretch row at tt alone (-79.5 dBc).
+   * - F2
+     - serious
+     - The gain at ss_cold was 4.61 dB (ac) and 4.59 dB (tone), 0.09 to 0.11 dB above the limit, and 75 fF of extracted coupling from the gate line to so or fb would cost 0.09 dB.
+     - The input cascodes at L = 1 um, the cascode gate decoupling from 120 to 360 pF with a replica of four units so that it charges within the power-on pulse, the pfol line from 122 to 244 pF, and the follower from 16 to 32 units (notes "Gain loss at ss_cold" and "Cascode gate settling with 360 pF"). The gate line runs between a vss trunk and the array, and each MIM top plate is contacted at one corner so that no met4 lies over the fb plate.
+     - ac bench at ss_cold on the extracted core: 4.660 dB (the aim was 4.65), tone bench 4.651 dB, project row gain_band_min 4.651 dB. Magic extracts no gate-so coupling and 1.7 fF of gate-fb coupling.
+   * - F3
+     - minor
+     - puncap_input held the cascode gate replica, its filter, 120 pF of decoupling and the bypass switch beside the core, so the drawn cell was not the core.
+     - The replica, filter, decoupling and switch are a schematic cell of their own, puncap_cascode_bias (iref settle_n ncg vss). The changed plan was reviewed (P1 and P2).
+     - signoff run signoff/puncap_input.toml: LVS match of the drawn core against circuit/puncap_input.sp, DRC clean in both decks, SIGNOFF PASS.
+   * - F4
+     - minor
+     - On a fresh machine make test stopped at No module named pytest.
+     - tools/setup.sh installs make and patch from Debian where they are missing and the packages of requirements.txt from PyPI. make and make test call it first, and .ci/run calls it too.
+     - .ci/run on a clean clone with an empty HOME (README, continuous integration).
+
+Crossings
+---------
+
+Each bench ran once at the four crossings (``make crossings``, page "Crossing corners").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - X1
+     - serious
+     - At ss, -40 C, 1.62 V with res and cap low the follower source kept 15 mV at the positive peak, and HD3 was -49 dBc.
+     - The follower went from 16 to 32 units, which lowers its VSG (note "Follower source at the low-resistor crossing").
+     - Crossings: 49.6 mV and -57.9 dBc there. tone bench: 123 mV at ss_cold.
+   * - X2
+     - minor
+     - At ff, 105 C, 1.62 V the supply current is 8.27 mA and at ss, 105 C, 1.62 V with res low 8.19 mA, against the 7 mA that the specification states at 1.8 V, 27 C, typical. The constant-gm bias raises every current with temperature.
+     - None. The specification states the supply current at typical only, where it is 6.08 mA.
+     - Crossings table, which judges the row there for information.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - L1
+     - minor
+     - The extracted coupling from the gate net to dn is 620 fF, where the aim for the gate line was far below 75 fF. About 500 fF comes from the drain strips beside every finger, 80 fF from the dn rails along the finger ends and 40 fF from the met3 over the gate straps.
+     - None. dn is the cascode's source, a low-impedance node, so the coupling adds about 1.2 pF of input capacitance but almost no gain error: 620 fF added from gate to dn in a scratch deck of the schematic moved the ss_cold gain by 0.005 dB. Contacting the drains only near the top of each finger would cut the strips' part to 140 fF at 4 to 9 mV of IR drop.
+     - input_cap row on the extracted core: 58.98 pF at tt against 55.63 pF on the schematic; the noise and gain rows above.
+
+Review of the split
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - P1
+     - serious
+     - At ss_cold the gain margin was about 93 fF of gate-fb or gate-so coupling (0.001 dB per fF), and the lowest gain in the band (4.594 dB at 1.7 MHz in the reviewer's run) lies below the figure at 1 MHz that the gain row judges.
+     - A budget of 30 fF for gate-fb and gate-so coupling, which the layout keeps with no met4 over the fb plates (F2). Cf stays at the specification's 7.5 pF. Two project rows, gain_band_min and gain_band_max, hold the gain over the whole band.
+     - Extraction: 1.7 fF gate-fb, none gate-so. gain_band_min 4.651 dB at ss_cold, gain_band_max 6.80 dB at ff_hot.
+   * - P2
+     - serious
+     - An extracted core with one device a finger (2,624) took the reviewer's longest bench at ss_cold from 29 s to 753 s and 2.1 GB, which puts five corners past the 30-minute aim. Merging with m= would give each unit the mismatch of a single finger.
+     - layout/merge_fingers.py gathers the fingers into the schematic's 88 units (w=140 nf=28 and so on), each with its own mismatch draw, and fails unless the counts match the schematic. Every extracted capacitor is kept (note "Extracted core in the full-chain benches").
+     - At tt the units read 7.1076 nV/rtHz and 67.00 degrees against 7.1047 and 66.99 on Magic's per-finger netlist, with the same gain. out_dc_mismatch 1.68 mV over 20 seeds on the extracted core. The whole CI run time is in the README.
+
+The reviewer worked through these cases too and found that they held: a phase margin of 67 to 70 degrees and 25 to 28 dB of gain margin with up to 2 pF added on dn, 1 pF on so, 2 pF on gate and 1 pF on ncg; up to 1 kOhm of wiring between the decoupling and the cascode gates (0.002 dB); the supply current within 0.1 % at 30 us at the corners and two crossings, with settle falling at 23.0 us (ff, 105 C, 1.62 V) and 36.3 us (ss, -40 C, 1.98 V); 15 uV of charge injection on ncg; the replica against the array (0.9 mV from the kit's width term, 3.2 mV sigma of input room over 20 seeds); 9.9 nV/rtHz at ss_hot even with 30 pF more on the gate; 0.0003 dB from the gate and fb wire estimates, which are kept for the wiring outside the core. These figures come from the reviewer's own runs on the plan's netlists, before the replica grew to four units, and were not repeated.

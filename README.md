@@ -1,8 +1,8 @@
 # puncap
 
-puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance, with 60 pF of cable and pad parasitic on the input node. A 7.5 pF MIM capacitor from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching: its 52 to 58 pF of gate capacitance lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin)/Ca, as in section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS".
+puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance, with 60 pF of cable and pad parasitic on the input node. A 7.5 pF MIM capacitor from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching: its 56 to 65 pF of gate capacitance (extracted, over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin)/Ca, as in section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS".
 
-Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. No block is drawn yet.
+Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. The input core (puncap_input: the array, its dummies, its cascodes and Cf) is drawn by `layout/puncap_input.py`, and every full-chain bench simulates it from its extraction. The other blocks stay schematic, with estimated wire loads for the nets between them and the core.
 
 ## Block diagram
 
@@ -12,11 +12,13 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
                  ---           +---- R 5 MOhm --------+  (puncap_feedback, bypassed while settle is high)
                  vss           |
                         gate --+ 64 x nfet -- cascode -- so --+-- follower --- out --+-- 10p || 10k
-                                          (gate ncg from a    |   (16 x lvt pfet,    |
-                                           filtered replica)  |    body on out)      |
+                                          (gate ncg from      |   (32 x lvt pfet,    |
+                                           puncap_cascode_    |    body on out)      |
+                                           bias)              |                      |
                                                cascoded pfet load (pload, pcasc)   source (pfol)
 
  puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica
+ puncap_cascode_bias: replica of four input units, 1 MOhm filter and 360 pF on ncg
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
@@ -24,74 +26,93 @@ The loop is closed around the input stage. The stage output `so` sits at the inp
 
 ## Results
 
-Every row of the specification at every corner, from the schematic, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+Every row of the specification at every corner, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| noise_1mhz | ≤ 10 | nV/rtHz | 7 met | 6.753 met | 8.133 met | 6.132 met | 7.379 met |
-| noise_band | ≤ 15 | uVrms | 9.542 met | 9.229 met | 10.93 met | 8.516 met | 10.06 met |
-| gain | ≥ 4.5 and ≤ 7.5 | dB | 5.691 met | 4.606 met | 4.692 met | 6.726 met | 6.747 met |
-| flatness | ≤ 0.5 | dB | 0.01949 met | 0.02884 met | 0.02834 met | 0.01003 met | 0.0104 met |
-| hp_corner | ≤ 20 | kHz | 3.897 met | 3.237 met | 3.012 met | 5.115 met | 4.754 met |
-| phase_margin | ≥ 50 | deg | 68.54 met | 70.33 met | 68.98 met | 67.81 met | 67.28 met |
-| bias_settle | ≤ 10 | % | 0.01991 met | 0.06007 met | 0.04905 met | 0.00351 met | 0.01297 met |
-| supply_current | ≤ 7 | mA | 6.017 met |  |  |  |  |
-| input_cap | ≥ 27.5 and ≤ 82.5 | pF | 54.2 met | 54.08 met | 51.83 met | 58.12 met | 58.23 met |
-| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | 5.688 met |  |  |  |  |
-| tone | ≥ 4.5 and ≤ 7.5 | dB | 5.688 met | 4.59 met | 4.684 met | 6.723 met | 6.729 met |
-| model_agreement | ≤ 1.5 | dB | not built | not built | not built | not built | not built |
-| bias_mismatch | ≤ 0.05 |  | 0.01352 met, 20 samples |  |  |  |  |
-| out_dc_mismatch | ≤ 0.01 | V | 0.002182 met, 20 samples |  |  |  |  |
-| hd3 (stretch) | ≤ -60 | dBc | -79.76 met |  |  |  |  |
-| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | 6.9996 met |  |  |  |  |
-| tone_headroom | ≥ 0 | mV | 114.3 met | 84.52 met | 95.88 met | 92.37 met | 59.29 met |
+| Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| noise_1mhz | ≤ 10 | nV/rtHz | extracted core | 7.133 met | 6.877 met | 8.286 met | 6.246 met | 7.52 met |
+| noise_band | ≤ 15 | uVrms | extracted core | 9.719 met | 9.394 met | 11.13 met | 8.67 met | 10.24 met |
+| gain | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.734 met | 4.66 met | 4.733 met | 6.788 met | 6.797 met |
+| flatness | ≤ 0.5 | dB | extracted core | 0.01515 met | 0.0244 met | 0.023 met | 0.006622 met | 0.006319 met |
+| hp_corner | ≤ 20 | kHz | extracted core | 3.919 met | 3.259 met | 3.027 met | 5.16 met | 4.784 met |
+| phase_margin | ≥ 50 | deg | extracted core | 67.14 met | 69.43 met | 67.49 met | 66.37 met | 65.69 met |
+| bias_settle | ≤ 10 | % | extracted core | 0.02288 met | 0.0699 met | 0.05236 met | 0.005198 met | 0.01432 met |
+| supply_current | ≤ 7 | mA | extracted core | 6.083 met |  |  |  |  |
+| input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 58.98 met | 57.99 met | 56.51 met | 62.91 met | 65.15 met |
+| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met |  |  |  |  |
+| tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met | 4.651 met | 4.722 met | 6.785 met | 6.772 met |
+| model_agreement | ≤ 1.5 | dB |  | not built | not built | not built | not built | not built |
+| bias_mismatch | ≤ 0.05 |  | extracted core | 0.01248 met, 20 samples |  |  |  |  |
+| out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.001681 met, 20 samples |  |  |  |  |
+| hd3 (stretch) | ≤ -60 | dBc | extracted core | -79.5 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | extracted core | 7.133 **missed** |  |  |  |  |
+| gain_band_min | ≥ 4.5 | dB | extracted core | 5.728 met | 4.651 met | 4.726 met | 6.784 met | 6.794 met |
+| gain_band_max | ≤ 7.5 | dB | extracted core | 5.743 met | 4.676 met | 4.749 met | 6.79 met | 6.8 met |
+| tone_headroom | ≥ 0 | mV | extracted core | 102.2 met | 82.18 met | 121.9 met | 85.7 met | 49 met |
+| tone_headroom_low_supply, vdd=1.62 | ≥ 0 | mV | extracted core | 99.96 met |  |  | 81.52 met | 55.92 met |
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). tone_headroom is the project's own row: the smallest vds - vdsat over the rated 0.3 Vpp output of the six devices listed below, at that corner's own bias current.
+The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). The project's own rows are gain_band_min and gain_band_max (the gain over the whole band of 150 kHz to 1.7 MHz, which the gain row at 1 MHz does not bound), tone_headroom (the smallest vds - vdsat of the six devices below over the rated 0.3 Vpp output, at that corner's own bias current) and tone_headroom_low_supply (the same at 1.62 V at tt, ff_cold and ff_hot).
 
-The gain margin is smallest at ss_cold, where the cap-high corner alone takes the ideal gain to 5.0 dB. The loop's finite gain at 1 MHz (its unity-gain frequency is 37 MHz at ss_cold, loop bench) and the follower's loss into 10 kOhm take 0.4 dB more.
-
-The follower source is the tightest device at the top of the swing. A tone bench run at the crossing ss, -40 C, 1.62 V with res and cap low (the ss_cold deck of this run with its res and cap includes changed, schematic) gave 16 mV for the source, 69 mV for the load and -48 dBc of HD3. The other crossings have not been run.
+The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB. The stage's finite loop gain in the band and the follower's loss into 10 kOhm take 0.36 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core's wiring adds 3.4 pF to the input node.
 
 ### Headroom
 
-vds - vdsat in mV at the worse peak of the rated output, from the tone bench of the same run (schematic).
+vds - vdsat in mV at the worse peak of the rated output, from the tone bench of the same run (extracted core; `tools/results_table.py --headroom`). The input and cascode figures come from probe fingers in the bench, driven by the core's own nets, because the extracted core has no device of the schematic's name.
 
-| Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Input unit | 114 | 85 | 141 | 92 | 145 |
-| Input cascode | 209 | 343 | 130 | 274 | 59 |
-| Load | 141 | 104 | 162 | 129 | 177 |
-| Load cascode | 352 | 344 | 96 | 578 | 304 |
-| Follower | 882 | 1152 | 796 | 952 | 596 |
-| Follower source | 448 | 89 | 353 | 549 | 803 |
+| Device | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold at 1.62 V | ff_hot at 1.62 V | tt at 1.62 V |
+|---|---|---|---|---|---|---|---|---|
+| Input unit | 102 | 82 | 124 | 86 | 123 | 82 | 119 | 100 |
+| Input cascode | 198 | 330 | 122 | 259 | 49 | 264 | 56 | 201 |
+| Load | 145 | 105 | 170 | 133 | 185 | 90 | 137 | 123 |
+| Load cascode | 398 | 376 | 150 | 617 | 371 | 316 | 69 | 248 |
+| Follower | 856 | 1126 | 765 | 929 | 570 | 921 | 563 | 852 |
+| Follower source | 490 | 123 | 405 | 585 | 855 | 240 | 510 | 317 |
 
 ### Noise by block
 
-Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`signoff sim signoff/puncap.toml contrib --corner tt`, schematic). Groups add in power.
+Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`make contributions`, extracted core, the same circuit as the sign-off run). Groups add in power.
 
 | Group | tt 150 kHz | tt 1 MHz | ss_hot 150 kHz | ss_hot 1 MHz |
 |---|---|---|---|---|
-| Input array | 11.0 | 6.59 | 12.0 | 7.61 |
+| Input array | 11.20 | 6.72 | 12.25 | 7.76 |
 | Feedback resistor | 3.97 | 0.75 | 4.19 | 0.87 |
-| Load | 2.43 | 1.99 | 2.90 | 2.44 |
-| Bias, its mirrors and line filters | 2.10 | 0.34 | 2.23 | 0.39 |
-| Input cascodes | 0.85 | 0.42 | 0.74 | 0.38 |
-| Follower source | 0.72 | 0.64 | 0.88 | 0.80 |
-| Follower | 0.54 | 0.52 | 0.72 | 0.70 |
-| Replica and cascode gate filter | 0.39 | 0.06 | 0.35 | 0.05 |
+| Load and its cascode | 2.53 | 2.08 | 3.02 | 2.54 |
+| Bias, its mirrors and line filters | 2.22 | 0.35 | 2.34 | 0.40 |
+| Input cascodes | 0.78 | 0.43 | 0.71 | 0.41 |
+| Follower source | 0.65 | 0.58 | 0.79 | 0.72 |
+| Follower | 0.47 | 0.46 | 0.64 | 0.63 |
+| Replica and cascode gate filter | 0.16 | 0.02 | 0.15 | 0.02 |
+
+### Crossings
+
+Each bench ran once, outside CI, at the four crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there. The misses are all in rows that the specification states at tt alone: the supply current reaches 8.27 mA at ff, 105 C, 1.62 V, HD3 is -57.6 to -57.9 dBc at two crossings, and the noise at 1 MHz exceeds the stretch goal at the hot ones.
+
+## Layout
+
+![The drawn input core](doc/puncap_input_layout.png)
+
+The core is 376.0 by 135.6 um (signoff's figure puncap_input.area_um2 = 50,971 um²). Eight input rows of 224 fingers (8 units of 28 at W = 5 um, L = 1 um) share one continuous diffusion each, in one orientation, with two dummy fingers at each row end and a p-tap strip under every row. The four cascode rows of 200 fingers sit above them, and one vss guard ring holds both. The dn, ncg and so trunks run on met3 at the left. At the right the gate trunk runs beside a vss trunk, and beyond that the four Cf units stand in a column, their top plates reached by met4 bridges over the vss trunk. Each top plate is contacted at one corner only, because Magic counts met4 over the met3 bottom plate as coupling to fb (it added 310 fF with a full met4 cover).
+
+`signoff run signoff/puncap_input.toml` checks the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `circuit/puncap_input.sp`, the input_cap row on the extraction at all five corners, and the planted layout fault (`tests/faults/open_drain.patch`, a drain strip of every row left off its rail), which LVS catches. It ended SIGNOFF PASS in the last CI run. The extraction (capacitance only) puts 2.05 pF from the gate net to vss, 1.7 fF to fb, none to so and 620 fF to dn. The gate-dn part adds input capacitance but almost no gain error, because dn is the cascode's low-impedance source.
+
+Magic extracts each finger as its own transistor (2,624), which took a tone run from 20 s to 8.5 minutes. `make extract` therefore gathers the fingers into the schematic's 88 units with `layout/merge_fingers.py`, keeping every extracted capacitor, and signoff/puncap.toml simulates that netlist. At tt it reads 7.1076 nV/rtHz and 67.00 degrees against 7.1047 and 66.99 on the per-finger netlist, with the same gain.
 
 ## Using it
 
-You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. It must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice 45, GNU make, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. It must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `make` and `make test` first run `tools/setup.sh`, which installs patch (and make) from Debian where they are missing and the Python packages of `requirements.txt` (numpy, scipy, matplotlib, gdstk, pytest) from PyPI.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every bench at tt and prints its figures and the rows it judges. |
-| `make test` | Runs the measurement package's tests, then `signoff run` on each configuration in `signoff/`. |
+| `make` | Draws and extracts the core, then runs every bench at tt and prints its figures and the rows it judges. |
+| `make test` | Runs the Python tests, then `signoff run` on each configuration in `signoff/`. |
+| `make gds` | Writes `build/gds/puncap_input.gds` from `layout/puncap_input.py`. |
+| `make extract` | Extracts the core and writes `build/extracted/puncap_input_merged.spice`. |
+| `make layout-png` | Redraws `doc/puncap_input_layout.png` from the GDS. |
+| `make crossings` | Runs every bench once at the four crossings and rewrites doc/crossings.rst (outside CI, about 5 minutes). |
+| `make contributions` | Prints the noise of each block referred to the EMF at tt and ss_hot. |
 | `make tables` | Writes the device tables (gm/ID, fT, VGS, VDsat, gamma, flicker at 150 kHz and 1 MHz) to `build/tables/`. |
 | `make input` | Rewrites `circuit/puncap_input.sp` from `circuit/gen_input.py`. |
-| `signoff sim signoff/puncap.toml BENCH --corner C` | Runs one bench at one corner while you design. |
-
+| `signoff sim signoff/puncap.toml BENCH --corner C` | Runs one bench at one corner while you design. The ac, noise and loop benches refuse to run on the schematic (`--schematic`), so run `make extract` first. |
 
 ## Ports
 
@@ -100,10 +121,10 @@ You need ngspice 45, GNU make, Python 3.11 with numpy, scipy, matplotlib, gdstk 
 | puncap | vdd vss in out | puncap_core with so and fb joined |
 | puncap_core | vdd vss in out so fb | The blocks and their estimated wire loads. The loop bench breaks it between so and fb. |
 | puncap_input | gate so fb ncg vss | The drawn core: 64 input units in eight rows with two dummy fingers at each row end, 8 cascodes, and Cf |
-| puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (one input unit under a res_high_po shift), its 1 MOhm filter with 120 pF of decoupling, and the filter's bypass switch |
-| puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load with an lvt cascode |
+| puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (four input units at 80 uA under a res_high_po shift), its 1 MOhm filter with 360 pF of decoupling, and the filter's bypass switch |
+| puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load (4 units) with an lvt cascode (8 units) |
 | puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
-| puncap_follower | vdd vss so out pfol | 16 pfet_01v8_lvt follower units (body on out) and their 0.8 mA source |
+| puncap_follower | vdd vss so out pfol | 32 pfet_01v8_lvt follower units (body on out) and their 0.8 mA source |
 | puncap_bias | vdd vss settle pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica and three filtered gate lines |
 | puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor charged by ichg |
 
@@ -111,8 +132,8 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the drawn and extracted input core (and the three rows that must be met on it), the layout fault, the circuit fault that must move a model figure, the datasheet, and the crossing runs. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the circuit fault that must move a model figure, the datasheet, the stretch row noise_1mhz_typical with its figure, and one tool item: values.csv labels the extracted core's rows schematic. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian and the Python packages from PyPI, checks that ngspice, `signoff` and the PDK are present, runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 37 s of wall time and 3.3 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN.
+`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME.
