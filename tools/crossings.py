@@ -14,6 +14,8 @@ import sys
 import time
 import tomllib
 
+from results_table import limit_text
+
 BENCHES = ["ac", "noise", "loop", "startup", "tone", "incap", "dc"]
 HEADROOM = ["input", "cascode", "load", "load_cascode", "follower", "source"]
 SINKS = ["load", "follower", "cascode"]
@@ -145,15 +147,6 @@ def sources(root):
                              capture_output=True, text=True, cwd=root).stdout.split("\n")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root).stdout.strip()
     return digest.hexdigest(), commit or "unknown", sorted(line[3:] for line in changed if line.strip())
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
 
 
 def value_text(row, value):
