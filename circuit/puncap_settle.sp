@@ -4,8 +4,9 @@
 
 * timing capacitor, 10 nfet gates of 900 um^2 (about 75 pF in inversion) on ichg
 * With 1 uA of ichg, settle falls 28.4 to 29.3 us after the start of a 10 us ramp over the corners. The
-* cascode gates (120 pF behind the replica's 19 kOhm) and the pcasc line need that long to come within a
-* millivolt of their references at ss and -40 C; settle falling at 20 us left so drifting by 1.5 mV in 10 us.
+* cascode gates (then 120 pF behind a replica of 19 kOhm, now 360 pF behind 4.8 kOhm) and the pcasc line need
+* that long to come within a millivolt of their references at ss and -40 C. settle falling at 20 us left so
+* drifting by 1.5 mV in 10 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
