@@ -136,4 +136,4 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME.
+`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 143 s of wall time and 8.7 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN for puncap (model_agreement open) and SIGNOFF PASS for puncap_input. The results and headroom tables above, typed out again from that run, are the same.
