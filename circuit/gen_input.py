@@ -33,7 +33,7 @@ def netlist():
     lines = [HEADER]
     lines.append("* cascodes, 8 x w=500 l=1")
     lines.append("* 5 mA over 4000 um (1.25 uA/um) keeps VDsat near 0.08 V, so the cascode stays saturated at the trough of the")
-    lines.append("* rated swing. l=1 doubles its output resistance against l=0.5, which gave 0.02 dB of gain at ss and -40 C")
+    lines.append("* rated swing. l=1 raises its output resistance against l=0.5, which gave 0.02 dB of gain at ss and -40 C")
     lines.append("* and cost 20 mV of its room at ff and 105 C.")
     lines += [CASCODE.format(index=index) for index in range(1, CASCODES + 1)]
     lines.append("")

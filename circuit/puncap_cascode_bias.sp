@@ -6,7 +6,8 @@
 * Each unit runs at 20 uA (a quarter of the unit current), which sets VGS_in less about 40 mV.
 * The res_high_po shift (3.95 kOhm at tt with its contacts) adds 0.33 V, which holds the input VDS near 0.2 V (VDsat 0.08 V).
 * iref rises with temperature (constant gm), so the shift grows while the room under so shrinks at 105 C: the shift
-* splits the bottom headroom so that the input and its cascode each keep 50 mV or more at every corner.
+* splits the bottom headroom, so that the tone bench reads 82 mV or more for the input and 49 mV or more for the
+* cascode over the corners.
 * Four units rather than one bring the replica node to 4.8 kOhm, so the 360 pF below charges within the power-on pulse.
 xrin1 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
 xrin2 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
@@ -28,7 +29,7 @@ xbcg iref settle_n ncg iref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64
 * decoupling, 48 x nfet gate of 900 um^2
 * About 360 pF holds the cascode gate against the 1.2 pF of cascode Cgd from so. The gate's motion reaches the input's
 * drain and, through the input's gds, the stage current, which halved the stage's output resistance with 120 pF.
-* Going from 120 to 360 pF raised the gain at ss and -40 C by 0.03 dB.
+* Going from 120 to 360 pF raised the gain at ss and -40 C by about 0.03 dB.
 xcg1 vss ncg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xcg2 vss ncg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xcg3 vss ncg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58

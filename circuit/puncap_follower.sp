@@ -3,7 +3,7 @@
 .subckt puncap_follower vdd vss so out pfol
 
 * follower, 32 x pfet_01v8_lvt w=500 l=1.5 in their own n-well
-* Bulk on out removes the body effect. The loss into 10 kOhm (0.25 dB at ss and -40 C) comes from gds/gm of
+* Bulk on out removes the body effect. The loss into 10 kOhm (0.28 dB at ss and -40 C in a scratch ac run) comes from gds/gm of
 * the follower and its source and from the load, and hardly moves with current, so l=1.5 trims the follower's gds.
 * The width sets VSG, and with it the source's room at the positive peak at 1.62 V. At ss, -40 C with res and
 * cap low the source kept 15 mV with 8000 um and keeps 49 mV with 16000 um (HD3 there -49 and -58 dBc), at a cost

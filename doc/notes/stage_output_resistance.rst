@@ -1,9 +1,9 @@
 Gain loss at ss_cold
 ====================
 
-The ss_cold gain was 4.61 dB (ac bench, schematic) against the specification's 4.5 dB, where the cap-high Cf of 8.42 pF alone gives 5.02 dB. An ac run from the EMF to so and to out split the 0.41 dB of loss into 0.14 dB in the loop and 0.28 dB in the follower.
+The ss_cold gain was 4.61 dB (ac bench, schematic) against the specification's 4.5 dB, where the cap-high Cf of 8.42 pF alone gives 5.02 dB. A scratch deck (the same models, an .op and one .ac point at 1 MHz) from the EMF to so and to out split the 0.41 dB of loss into 0.14 dB in the loop and 0.28 dB in the follower.
 
-The loop part is the loop gain in the band. The double-injection loop bench gives a flat, real loop gain of 55 from 10 kHz to 500 kHz at ss_cold, so the full 1/T shows as gain error. The stage's output resistance was half of what its cascoded devices give, because so reaches the cascode gate through 1.2 pF of Cgd, the gate moves 1 % of so against 120 pF, and the input's gds turns the moving drain into current. An ideal 10 nF on ncg gave 0.06 dB back, on pload 0.01 dB, on pcasc nothing, and a load at L = 4 um nothing.
+The loop part is the loop gain in the band. The double-injection loop bench on the schematic, before these changes, gave a flat, real loop gain of 55 from 10 kHz to 500 kHz at ss_cold, so the full 1/T shows as gain error. The stage's output resistance was half of what its cascoded devices give, because so reaches the cascode gate through 1.2 pF of Cgd, the gate moves 1 % of so against 120 pF, and the input's gds turns the moving drain into current. In the scratch deck an ideal 10 nF on ncg gave 0.06 dB back, on pload 0.01 dB, on pcasc nothing, and a load at L = 4 um nothing.
 
 The follower part is its gds (0.09 mS), its source's gds (0.05 mS), the pfol line's motion (0.03 mS) and the 10 kOhm load (0.1 mS) against 8.2 mS of gm. A wider follower does not help because it already runs near its weak-inversion limit, and a longer one or more current costs the source its room at the crossing ss, -40 C with res low.
 

@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
-The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs. With a 10 us supply ramp the pulse ends 28.4 to 29.3 us after the ramp starts, and the chain carries no signal before then.
+The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs. With a 10 us supply ramp the pulse ends 28.4 to 29.3 us after the ramp starts (the startup deck with a crossing measure added, run at each corner before the core was drawn; the pulse has not changed since), and the chain carries no signal before then.
 
 ## Results
 
@@ -91,7 +91,7 @@ Each bench ran once, outside CI, at the four crossings that the specification's 
 
 ![The drawn input core](doc/puncap_input_layout.png)
 
-The core is 376.0 by 135.6 um (signoff's figure puncap_input.area_um2 = 50,971 um²). Eight input rows of 224 fingers (8 units of 28 at W = 5 um, L = 1 um) share one continuous diffusion each, in one orientation, with two dummy fingers at each row end and a p-tap strip under every row. The four cascode rows of 200 fingers sit above them, and one vss guard ring holds both. The dn, ncg and so trunks run on met3 at the left. At the right the gate trunk runs beside a vss trunk, and beyond that the four Cf units stand in a column, their top plates reached by met4 bridges over the vss trunk. Each top plate is contacted at one corner only, because Magic counts met4 over the met3 bottom plate as coupling to fb (it added 310 fF with a full met4 cover).
+The core is 376.0 by 135.6 um (signoff's figure puncap_input.area_um2 = 50,971 um²). Eight input rows of 224 fingers (8 units of 28 at W = 5 um, L = 1 um) share one continuous diffusion each, in one orientation, with two dummy fingers at each row end and a p-tap strip under every row. The four cascode rows of 200 fingers sit above them, and one vss guard ring holds both. The dn, ncg and so trunks run on met3 at the left. At the right the gate trunk runs beside a vss trunk, and beyond that the four Cf units stand in a column, their top plates reached by met4 bridges over the vss trunk. Each top plate is contacted at one corner only, because Magic counts met4 over the met3 bottom plate as coupling to fb (an extraction of a variant with a full met4 cover added 310 fF).
 
 `signoff run signoff/puncap_input.toml` checks the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `circuit/puncap_input.sp`, the input_cap row on the extraction at all five corners, and the planted layout fault (`tests/faults/open_drain.patch`, a drain strip of every row left off its rail), which LVS catches. It ended SIGNOFF PASS in the last CI run. The extraction (capacitance only) puts 2.05 pF from the gate net to vss, 1.7 fF to fb, none to so and 620 fF to dn. The gate-dn part adds input capacitance but almost no gain error, because dn is the cascode's low-impedance source.
 
