@@ -1,0 +1,36 @@
+* puncap model bench, feedback resistor
+.include {header}
+.include {netlist}
+.include operating_point.spice
+
+* resistor held at the chain's operating point
+xfeedback gate fb settle 0 puncap_feedback
+vgate gate 0 dc {v_gate}
+vfb fb 0 dc {v_so}
+vsettle settle 0 dc {v_settle}
+
+* current into the gate node as the noise output, 1 V per A
+hsense sense 0 vgate 1
+
+.control
+set num_threads=1
+set filetype=ascii
+set appendwrite
+
+* admittances, driving one end at a time
+alter vgate ac = 1
+ac dec 20 100k 10meg
+write feedback.raw i(vgate) i(vfb)
+alter vgate ac = 0
+alter vfb ac = 1
+ac dec 20 100k 10meg
+write feedback.raw i(vfb) i(vgate)
+
+* current noise into the gate node
+alter vfb ac = 0
+alter vgate ac = 1
+noise v(sense) vgate dec 20 100k 10meg 1
+setplot previous
+write feedback.raw all
+.endc
+.end
