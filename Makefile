@@ -9,7 +9,9 @@
 #   make extract  extracts it and gathers its fingers into the schematic's units for the benches
 #   make layout-png      redraws doc/puncap_input_layout.png from the GDS
 #   make crossings       every bench once at the four crossings, into doc/crossings.rst (outside CI)
+#   make width           model bench on the schematics at nine input widths, into doc/width.rst and doc/width.png (outside CI)
 #   make contributions   noise of each block referred to the EMF at tt and ss_hot
+#   make datasheet       curves and tables of doc/datasheet.rst from the sign-off run in RUN (outside CI)
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -22,6 +24,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include tools/tables.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include tools/datasheet.mk
+include tools/width.mk
 
 .PHONY: all typical test pytest signoff input pending contributions setup
 SETUP := build/setup.stamp
@@ -38,6 +42,10 @@ input:
 	$(PYTHON) circuit/gen_input.py
 
 crossings: $(SETUP) extract
+
+datasheet: $(SETUP)
+
+width: $(SETUP)
 
 test: pytest signoff
 

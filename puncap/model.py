@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from puncap import noise
 
@@ -94,9 +94,13 @@ class UnitSweep:
     def at(self, current):
         """The unit at a drain current inside the sweep, interpolated on log current."""
         low, high = self.current_range
-        if not low <= current <= high:
+
+        # Accept a current a rounding error past an end, because a count taken from an end's current
+        # (the width curve's and the optimum's grid) can divide back to just outside it.
+        if not low * (1 - 1e-9) <= current <= high * (1 + 1e-9):
             raise ModelError(f"{current * 1e6:.3g} uA lies outside the unit sweep "
                              f"({low * 1e6:.3g} to {high * 1e6:.3g} uA)")
+        current = min(max(current, low), high)
         log_current = np.log([unit.current for unit in self.units])
         where = np.log(current)
 
@@ -273,18 +277,25 @@ class Stage:
         return replace(self, units=units, unit=unit, y_miller=self.y_miller * scale)
 
 
-def width_curve(stage, sweep, units, f_lo=150e3, f_hi=1.7e6):
+def width_curve(stage, sweep, units, f_lo=150e3, f_hi=1.7e6, names=None):
     """Band noise at the EMF against the number of input units at the stage's current."""
-    return np.array([stage.with_units(count, sweep).band_noise(f_lo, f_hi) for count in units])
+    return np.array([stage.with_units(count, sweep).band_noise(f_lo, f_hi, names) for count in units])
 
 
-def optimum_units(stage, sweep, f_lo=150e3, f_hi=1.7e6, points=400):
-    """The unit count (not rounded) of least band noise within the sweep's current range."""
+def optimum_units(stage, sweep, f_lo=150e3, f_hi=1.7e6, names=None, points=60):
+    """The unit count (not rounded) of least band noise within the sweep's current range, and that noise."""
     total = stage.units * stage.unit.current
     low, high = sweep.current_range
     units = np.geomspace(total / high, total / low, points)
-    curve = width_curve(stage, sweep, units, f_lo, f_hi)
+    curve = width_curve(stage, sweep, units, f_lo, f_hi, names)
     best = int(np.argmin(curve))
     if best in (0, len(units) - 1):
         raise ModelError("the least band noise lies at an end of the unit sweep, so the optimum is not inside it")
-    return float(units[best]), float(curve[best])
+
+    # refine between the grid neighbours
+    def noise_at(log_units):
+        return stage.with_units(float(np.exp(log_units)), sweep).band_noise(f_lo, f_hi, names)
+
+    result = minimize_scalar(noise_at, bounds=(np.log(units[best - 1]), np.log(units[best + 1])),
+                             method="bounded", options={"xatol": 1e-6})
+    return float(np.exp(result.x)), float(result.fun)

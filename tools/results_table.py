@@ -22,6 +22,14 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def value_text(row, value):
+    """Four digits, or six where four would print the limit itself."""
+    text = f"{value:.4g}"
+    if float(text) in (row.get("min"), row.get("max")):
+        text = f"{value:.6g}"
+    return text
+
+
 def corner_of(where):
     """The corner of a values.csv place such as "ff_hot vdd=1.62" or "tt, sigma of 20 samples"."""
     return where.split(",")[0].split()[0]
@@ -98,10 +106,7 @@ def main():
             flag = "met" if meets(row, value) else "**missed**"
             if "," in next(where for where in found if corner_of(where) == corner):
                 flag += ", 20 samples"
-            text = f"{value:.4g}"
-            if float(text) in (row.get("min"), row.get("max")):
-                text = f"{value:.6g}"
-            cells.append(f"{text} {flag}")
+            cells.append(f"{value_text(row, value)} {flag}")
         stretch = " (stretch)" if row.get("stretch") else ""
         condition = "".join(f", {key}={value}" for key, value in row.get("at", {}).items())
         source = source_of(options.runs, row["figure"].split(".")[0]) if found else ""

@@ -1,0 +1,11 @@
+# Datasheet curves and tables
+
+DATASHEET_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+PYTHON ?= python3
+RUN ?= build/signoff/puncap/spec
+
+.PHONY: datasheet
+
+# draw the datasheet's curves and type its tables from one finished sign-off run
+datasheet:
+	$(PYTHON) $(DATASHEET_TOOLS)/datasheet.py --run $(RUN) --config signoff/puncap.toml --doc doc

@@ -109,6 +109,7 @@ You need ngspice 45, GNU make, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, Ma
 | `make extract` | Extracts the core and writes `build/extracted/puncap_input_merged.spice`. |
 | `make layout-png` | Redraws `doc/puncap_input_layout.png` from the GDS. |
 | `make crossings` | Runs every bench once at the four crossings and rewrites doc/crossings.rst (outside CI, about 5 minutes). |
+| `make width` | Runs the model bench on the schematics at nine input unit counts (24 to 128) at tt and rewrites doc/width.rst and doc/width.png with the whole chain's `.noise` against the model's width curve (outside CI, about 20 s). |
 | `make contributions` | Prints the noise of each block referred to the EMF at tt and ss_hot. |
 | `make tables` | Writes the device tables (gm/ID, fT, VGS, VDsat, gamma, flicker at 150 kHz and 1 MHz) to `build/tables/`. |
 | `make input` | Rewrites `circuit/puncap_input.sp` from `circuit/gen_input.py`. |
