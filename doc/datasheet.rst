@@ -72,7 +72,7 @@ Every figure in this section comes from one run of ``signoff run signoff/puncap.
 
 .. figure:: datasheet_noise.png
 
-   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
+   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The dashed lines lie on the solid ones, because the model comes within 0.003 dB. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
 
 .. figure:: datasheet_band_noise.png
 
@@ -123,6 +123,6 @@ Open items
 
 ``signoff/pending`` lists what is not built or not met, and ``make pending`` prints it. A missed figure stays in the tables above, printed in bold. These figures are unmet or open:
 
-- The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core, mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing.
+- The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core, mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing. A stage current of 5.75 mA met it at tt but took 0.02 dB from the gain at ss_cold, where the gain margin is smallest, so it was not kept. The note "Typical noise goal at 1 MHz" (doc/notes) records the three attempts.
 - values.csv labels every row of the full-chain benches schematic, although those benches simulate the extracted core, because signoff calls a run schematic while any of its cells is. The Source column above is read from the cells that each run simulated.
 - At the crossings that the specification's ranges allow (page "Crossing corners", ``make crossings``), the supply current exceeds 7 mA at the hot, low-supply crossings and HD3 is above -60 dBc at two of them. The noise at 1 MHz misses the stretch goal at the hot crossings. The specification states these rows at typical only.

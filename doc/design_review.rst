@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, a figure comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners, the same run as the README's results table. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
 
@@ -50,8 +50,8 @@ Plan review
    * - R7
      - serious (model)
      - A model applying 4kT(2/3)gm reads the band noise 1.5 to 1.7 dB low.
-     - The model must take gamma and the flicker terms from block .noise runs.
-     - Open: the model is not built (pending, model and puncap:spec:model_agreement).
+     - The model takes gamma, the flicker level and its slope from a .noise run of one input unit at the chain's operating point, and every other term from its block's own runs (puncap/model.py, the model bench). A test checks that doubling gamma moves the thermal part of the band noise by exactly 3 dB.
+     - Closed. model bench: gamma 1.72 at tt and 1.81 at ss_hot, and the band noise within 0.0030 dB of the whole chain's .noise at every corner (model_agreement, limit 1.5 dB). With gamma set to 2/3 and every other term kept, the same block runs give a band noise 1.24 dB low at tt and 1.52 dB low at ss_hot.
    * - R8
      - minor
      - With 1.5 MOhm the high-pass corner reaches 19.6 kHz at ff_cold.
@@ -239,3 +239,32 @@ Review of the split
      - At tt the units read 7.1076 nV/rtHz and 67.00 degrees against 7.1047 and 66.99 on Magic's per-finger netlist, with the same gain. out_dc_mismatch 1.68 mV over 20 seeds on the extracted core. The whole CI run time is in the README.
 
 The reviewer worked through these cases too and found that they held: a phase margin of 67 to 70 degrees and 25 to 28 dB of gain margin with up to 2 pF added on dn, 1 pF on so, 2 pF on gate and 1 pF on ncg; up to 1 kOhm of wiring between the decoupling and the cascode gates (0.002 dB); the supply current within 0.1 % at 30 us at the corners and two crossings, with settle falling at 23.0 us (ff, 105 C, 1.62 V) and 36.3 us (ss, -40 C, 1.98 V); 15 uV of charge injection on ncg; the replica against the array (0.9 mV from the kit's width term, 3.2 mV sigma of input room over 20 seeds); 9.9 nV/rtHz at ss_hot even with 30 pF more on the gate; 0.0003 dB from the gate and fb wire estimates, which are kept for the wiring outside the core. These figures come from the reviewer's own runs on the plan's netlists, before the replica grew to four units, and were not repeated.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - M1
+     - serious (model)
+     - The first cut of the model read the band noise 0.25 dB above the chain at tt (10.002 against 9.720 uVrms). It referred the input's drain noise through the whole gate node admittance, Miller part included, and missed the cascodes' noise that reaches the gate through the drain node (note "Model and the input's drain node").
+     - The input deck drives ncg alone to find the gate's coupling to the drain node, the model takes the Miller admittance from it, and a source at the drain node is referred with Cin of Cgs and Cgd alone. The cascodes' channel noise comes from a deck of one cascode.
+     - model_agreement at every corner: 0.0018 to 0.0030 dB. The make width points agree within 0.0031 dB at 24 to 128 units (page "Noise against input width").
+   * - M2
+     - minor (model)
+     - The model's gain was 0.085 dB above the chain's at tt, because it left out the coupling from so to the gate through the drain node and the motion of the bias lines with so (10.1 against 16.0 uS on so).
+     - The coupling adds to the feedback admittance, and the bias deck drives so with the lines free.
+     - model bench at tt: 5.773 dB against the chain's 5.734 dB. The rest is the cascode gate's motion, which the input deck holds still. The gain is a model figure and no row judges it.
+   * - M3
+     - minor (model)
+     - make width stopped at 32 units: a count taken from an end of the unit sweep divided back to a current just outside it.
+     - The unit sweep accepts a current within a rounding error of its ends.
+     - tests/test_model.py (test_unit_at_the_sweep_ends) and make width at nine counts.
+

@@ -377,7 +377,9 @@ def write_tables(table, curves, corners, run_text, path):
     lines += ["", "The model bench runs each block at the corner, builds the model from those runs, and runs the "
               "whole chain's own .ac and .noise on the extracted core for comparison (transistors below). "
               "Cin is the model's, the number of input units times one unit's Cgg at 1 MHz. The input_cap row "
-              "measures the drawn array as a whole at its gate net, so the two differ.", ""]
+              "measures the drawn core as a whole at its gate net, which adds the Miller part (the drain node swings "
+              "with the gate through Cgd) and the wiring, so it reads higher.", ""]
+
     # one line per model figure
     model_rows = []
     for label, unit, key in MODEL_FIGURES:

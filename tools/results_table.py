@@ -2,6 +2,7 @@
 """Results table for the README from a finished `signoff run`."""
 import argparse
 import csv
+import json
 import pathlib
 import sys
 import tomllib
@@ -71,16 +72,56 @@ def headroom_table(runs):
     return 0
 
 
+MODEL_FIGURES = [
+    ("Band noise, model (uVrms)", "model_noise_uv", "{:.3f}"),
+    ("Band noise, chain .noise (uVrms)", "sim_noise_uv", "{:.3f}"),
+    ("Difference (dB)", "error_db", "{:.4f}"),
+    ("Noise at 1 MHz, model (nV/rtHz)", "model_noise_1mhz_nv", "{:.3f}"),
+    ("Noise at 1 MHz, chain .noise (nV/rtHz)", "sim_noise_1mhz_nv", "{:.3f}"),
+    ("Gain at 1 MHz, model (dB)", "model_gain_db", "{:.3f}"),
+    ("Gain at 1 MHz, chain .ac (dB)", "sim_gain_db", "{:.3f}"),
+    ("Model gain against 20 log(Ca/Cf) (dB)", "gain_error_db", "{:.3f}"),
+    ("Loop gain at 1 MHz (dB)", "loop_gain_db", "{:.1f}"),
+    ("gamma of one unit", "gamma", "{:.2f}"),
+    ("Flicker corner of one unit (kHz)", "flicker_corner_khz", "{:.0f}"),
+    ("Cin, the units alone (pF)", "cin_pf", "{:.1f}"),
+    ("Gate node on chip beyond Cin and Cf (pF)", "cp_chip_pf", "{:.2f}"),
+    ("Cf (pF)", "cf_pf", "{:.2f}"),
+    ("Thermal optimum, (Ca + Cp + Cf)/3 (pF)", "thermal_optimum_pf", "{:.1f}"),
+    ("Cin of least band noise (pF)", "optimum_cin_pf", "{:.1f}"),
+    ("Units of least band noise", "optimum_units", "{:.1f}"),
+]
+
+
+def model_table(runs):
+    """The model bench's own figures at each corner, from its model.json files."""
+    figures = {}
+    for corner in CORNERS:
+        path = runs / "model" / corner / "model.json"
+        if not path.exists():
+            print(f"results_table: no model run at {corner} ({path})", file=sys.stderr)
+            return 1
+        figures[corner] = json.loads(path.read_text())["figures"]
+    print("| Figure | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for label, key, form in MODEL_FIGURES:
+        print(f"| {label} | " + " | ".join(form.format(figures[corner][key]) for corner in CORNERS) + " |")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/puncap/spec/values.csv")
     parser.add_argument("--runs", default="build/signoff/puncap/spec", type=pathlib.Path)
     parser.add_argument("--headroom", action="store_true",
                         help="print the tone bench's six margins at each corner instead of the rows")
+    parser.add_argument("--model", action="store_true", help="print the model bench's own figures at each corner")
     parser.add_argument("--config", nargs="+", default=["signoff/puncap.limits.toml", "signoff/puncap.toml"])
     options = parser.parse_args()
     if options.headroom:
         return headroom_table(options.runs)
+    if options.model:
+        return model_table(options.runs)
 
     # read the rows and the figures
     rows = []
@@ -109,7 +150,10 @@ def main():
             cells.append(f"{value_text(row, value)} {flag}")
         stretch = " (stretch)" if row.get("stretch") else ""
         condition = "".join(f", {key}={value}" for key, value in row.get("at", {}).items())
-        source = source_of(options.runs, row["figure"].split(".")[0]) if found else ""
+        bench = row["figure"].split(".")[0]
+        source = source_of(options.runs, bench) if found else ""
+        if found and bench == "model":
+            source = f"model against the {source}"
         print(f"| {row['name']}{stretch}{condition} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
               + " | ".join(cells) + " |")
     return 0

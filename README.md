@@ -2,6 +2,8 @@
 
 puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance, with 60 pF of cable and pad parasitic on the input node. A 7.5 pF MIM capacitor from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching: its 56 to 65 pF of gate capacitance (extracted, over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin)/Ca, as in section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS".
 
+A Python model (`puncap/model.py`) evaluates equation (17) of that section with figures that the model bench takes from block `.noise` and `.ac` runs at each corner, and it gives the gain error, the band noise and the noise against input width. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, every figure at every corner with its source and run, and the main curves.
+
 Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. The input core (puncap_input: the array, its dummies, its cascodes and Cf) is drawn by `layout/puncap_input.py`, and every full-chain bench simulates it from its extraction. The other blocks stay schematic, with estimated wire loads for the nets between them and the core.
 
 ## Block diagram
@@ -26,7 +28,7 @@ The loop is closed around the input stage. The stage output `so` sits at the inp
 
 ## Results
 
-Every row of the specification at every corner, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF OPEN, with model_agreement open because the model is not built yet). The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+Every row of the specification at every corner, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics, and model_agreement compares the model with the whole chain's `.noise` on that netlist. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -41,7 +43,7 @@ Every row of the specification at every corner, as the sign-off run inside the l
 | input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 58.98 met | 57.99 met | 56.51 met | 62.91 met | 65.15 met |
 | tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met |  |  |  |  |
 | tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met | 4.651 met | 4.722 met | 6.785 met | 6.772 met |
-| model_agreement | ≤ 1.5 | dB |  | not built | not built | not built | not built | not built |
+| model_agreement | ≤ 1.5 | dB | model against the extracted core | 0.00257 met | 0.002717 met | 0.002156 met | 0.003008 met | 0.00181 met |
 | bias_mismatch | ≤ 0.05 |  | extracted core | 0.01248 met, 20 samples |  |  |  |  |
 | out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.001681 met, 20 samples |  |  |  |  |
 | hd3 (stretch) | ≤ -60 | dBc | extracted core | -79.5 met |  |  |  |  |
@@ -53,7 +55,7 @@ Every row of the specification at every corner, as the sign-off run inside the l
 
 The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). The project's own rows are gain_band_min and gain_band_max (the gain over the whole band of 150 kHz to 1.7 MHz, which the gain row at 1 MHz does not bound), tone_headroom (the smallest vds - vdsat of the six devices below over the rated 0.3 Vpp output, at that corner's own bias current) and tone_headroom_low_supply (the same at 1.62 V at tt, ff_cold and ff_hot).
 
-The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB. The stage's finite loop gain in the band and the follower's loss into 10 kOhm take 0.36 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core's wiring adds 3.4 pF to the input node.
+The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB. The stage's finite loop gain in the band and the follower's loss into 10 kOhm take 0.36 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
 
 ### Headroom
 
@@ -83,9 +85,45 @@ Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributi
 | Follower | 0.47 | 0.46 | 0.64 | 0.63 |
 | Replica and cascode gate filter | 0.16 | 0.02 | 0.15 | 0.02 |
 
+### Noise model
+
+`puncap/model.py` adds up, at the EMF, the input array's voltage noise times (Ca + Cp + Cf + Cin)/Ca (equation (17)) and the other blocks' noise, each referred through the node admittances, and gives the closed-loop gain from Ca/Cf, the loop gain and the follower's loss. The model bench (`puncap/model_bench.py`, decks in `bench/model/`) first runs the whole chain's `.op`, `.ac` and `.noise`, then biases each block at that operating point and runs it alone: one input unit (gm, Cgg, and its drain noise fitted as 4kT gamma gm plus K/f^af, at the chain's gate voltage and at eleven steps around it for the width curve), one cascode, the drawn core with each port driven in turn, the feedback resistor, the load, the follower into the rated load, and the bias lines with the blocks that they drive. No device figure is typed in. `tools/results_table.py --model` typed the table below from the model.json files of the same sign-off run as the results table (extracted core).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band noise, model (uVrms) | 9.717 | 9.392 | 11.130 | 8.667 | 10.240 |
+| Band noise, chain .noise (uVrms) | 9.720 | 9.395 | 11.133 | 8.670 | 10.242 |
+| Difference (dB) | 0.0026 | 0.0027 | 0.0022 | 0.0030 | 0.0018 |
+| Noise at 1 MHz, model (nV/rtHz) | 7.130 | 6.874 | 8.283 | 6.243 | 7.518 |
+| Noise at 1 MHz, chain .noise (nV/rtHz) | 7.133 | 6.877 | 8.286 | 6.246 | 7.520 |
+| Gain at 1 MHz, model (dB) | 5.773 | 4.703 | 4.766 | 6.838 | 6.840 |
+| Gain at 1 MHz, chain .ac (dB) | 5.734 | 4.660 | 4.733 | 6.788 | 6.797 |
+| Model gain against 20 log(Ca/Cf) (dB) | -0.232 | -0.301 | -0.238 | -0.227 | -0.216 |
+| Loop gain at 1 MHz (dB) | 34.4 | 32.9 | 33.5 | 35.2 | 35.0 |
+| gamma of one unit | 1.72 | 1.49 | 1.81 | 1.58 | 1.90 |
+| Flicker corner of one unit (kHz) | 800 | 952 | 560 | 1298 | 731 |
+| Cin, the units alone (pF) | 50.2 | 51.7 | 48.4 | 52.9 | 49.5 |
+| Gate node on chip beyond Cin and Cf (pF) | 3.25 | 3.25 | 3.25 | 3.24 | 3.24 |
+| Cf (pF) | 7.51 | 8.43 | 8.43 | 6.65 | 6.66 |
+| Thermal optimum, (Ca + Cp + Cf)/3 (pF) | 28.6 | 28.9 | 28.9 | 28.3 | 28.3 |
+| Cin of least band noise (pF) | 43.7 | 43.5 | 38.6 | 48.0 | 43.1 |
+| Units of least band noise | 55.1 | 53.1 | 50.3 | 57.7 | 55.3 |
+
+The model's band noise lies within 0.003 dB of the chain's at every corner, and its gain within 0.05 dB. The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 48 to 53 pF, which costs 0.01 to 0.05 dB of band noise. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)): the points lie within 0.02 dB of the curve, and the lowest is at 56 units.
+
 ### Crossings
 
 Each bench ran once, outside CI, at the four crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there. The misses are all in rows that the specification states at tt alone: the supply current reaches 8.27 mA at ff, 105 C, 1.62 V, HD3 is -57.6 to -57.9 dBc at two crossings, and the noise at 1 MHz exceeds the stretch goal at the hot ones.
+
+### Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the tree, and the named row must then fail at some corner. Both configurations ended with every fault caught.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/dead_startup.patch` | The start-up device's gate tied to vss, so the beta multiplier can stay at zero current | bias_settle |
+| `tests/faults/short_feedback_resistor.patch` | Eight of the ten feedback resistor units with both ends on one node (5.0 to about 1 MOhm). In a scratch copy the model bench read 10.136 uVrms of band noise at tt against 9.717, from the resistor's term | hp_corner: 25.9 kHz at ff_cold and 19.7 kHz at tt in a scratch copy (limit 20) |
+| `tests/faults/open_drain.patch` (layout) | A drain strip of every input row left off its rail | LVS of puncap_input |
 
 ## Layout
 
@@ -110,6 +148,7 @@ You need ngspice 45, GNU make, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, Ma
 | `make layout-png` | Redraws `doc/puncap_input_layout.png` from the GDS. |
 | `make crossings` | Runs every bench once at the four crossings and rewrites doc/crossings.rst (outside CI, about 5 minutes). |
 | `make width` | Runs the model bench on the schematics at nine input unit counts (24 to 128) at tt and rewrites doc/width.rst and doc/width.png with the whole chain's `.noise` against the model's width curve (outside CI, about 20 s). |
+| `make datasheet` | Redraws the datasheet's curves and rewrites doc/datasheet_figures.rst from the sign-off run in `build/signoff/puncap/spec` (`RUN=folder` for another run's spec folder). |
 | `make contributions` | Prints the noise of each block referred to the EMF at tt and ss_hot. |
 | `make tables` | Writes the device tables (gm/ID, fT, VGS, VDsat, gamma, flicker at 150 kHz and 1 MHz) to `build/tables/`. |
 | `make input` | Rewrites `circuit/puncap_input.sp` from `circuit/gen_input.py`. |
@@ -133,7 +172,7 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. Today it holds the model and its agreement row, the circuit fault that must move a model figure, the datasheet, the stretch row noise_1mhz_typical with its figure, and one tool item: values.csv labels the extracted core's rows schematic. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not met. It holds the stretch row noise_1mhz_typical, with its best figure and three attempts, and one tool item: values.csv labels the extracted core's rows schematic. Every part that the specification asks for is built. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
