@@ -1,7 +1,7 @@
-.. Written by tools/datasheet.py (make datasheet) from the run: signoff run signoff/puncap.toml (SIGNOFF PASS), results in build/signoff/puncap/spec, values.csv of 2026-12-25 08:51 UTC, commit a8af900 with local changes.
+.. Written by tools/datasheet.py (make datasheet) from the run: signoff run signoff/puncap.toml (SIGNOFF PASS), results in /tmp/ci_clone/build/signoff/puncap/spec, values.csv of 2026-12-25 08:56 UTC, commit c85af80.
    Run make datasheet again rather than editing this file.
 
-Every figure here comes from one run: signoff run signoff/puncap.toml (SIGNOFF PASS), results in build/signoff/puncap/spec, values.csv of 2026-12-25 08:51 UTC, commit a8af900 with local changes. Source names the circuit behind each row. Extracted core means the drawn input core from its extraction with the other blocks on their schematics. Note that values.csv labels these rows schematic, because signoff calls a run schematic while any of its cells is. Model means the Python noise model, compared with the transistors of the same corner. Mismatch samples are fixed seeds at the typical corner. Noise figures come from .noise only. A stretch row gates nothing, and a missed figure is printed in bold. Rows marked project are the project's own, and the others are the specification's.
+Every figure here comes from one run: signoff run signoff/puncap.toml (SIGNOFF PASS), results in /tmp/ci_clone/build/signoff/puncap/spec, values.csv of 2026-12-25 08:56 UTC, commit c85af80. Source names the circuit behind each row. Extracted core means the drawn input core from its extraction with the other blocks on their schematics. Note that values.csv labels these rows schematic, because signoff calls a run schematic while any of its cells is. Model means the Python noise model, compared with the transistors of the same corner. Mismatch samples are fixed seeds at the typical corner. Noise figures come from .noise only. A stretch row gates nothing, and a missed figure is printed in bold. Rows marked project are the project's own, and the others are the specification's.
 
 The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res high, cap high), ss_hot (ss, 1.62 V, 105 C, res high, cap high), ff_cold (ff, 1.98 V, -40 C, res low, cap low), ff_hot (ff, 1.98 V, 105 C, res low, cap low).
 
@@ -220,7 +220,7 @@ The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res high, cap 
      - 81.52 met
      - 55.92 met
 
-The model bench runs each block at the corner, builds the model from those runs, and runs the whole chain's own .ac and .noise on the extracted core for comparison (transistors below). Cin is the model's, the number of input units times one unit's Cgg at 1 MHz. The input_cap row measures the drawn array as a whole at its gate net, so the two differ.
+The model bench runs each block at the corner, builds the model from those runs, and runs the whole chain's own .ac and .noise on the extracted core for comparison (transistors below). Cin is the model's, the number of input units times one unit's Cgg at 1 MHz. The input_cap row measures the drawn core as a whole at its gate net, which adds the Miller part (the drain node swings with the gate through Cgd) and the wiring, so it reads higher.
 
 .. list-table:: The noise model against the transistors, by corner
    :header-rows: 1

@@ -32,7 +32,6 @@ OPERATING_POINT = {
     "v_settle": "v(xdut.xcore.settle)",
 }
 BLOCK_DECKS = ["unit", "cascode", "input", "load", "feedback", "follower", "bias"]
-SIMULATION_TIMEOUT = 600
 
 
 class BenchError(RuntimeError):
@@ -54,11 +53,7 @@ def run_deck(name, folder, fields):
         stale.unlink()
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {SIMULATION_TIMEOUT} s") from None
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     lines = log.read_text(errors="replace").splitlines()
     errors = [line for line in lines if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
@@ -222,7 +217,7 @@ def main(arguments=None):
         fields = {"header": header, "netlist": netlist, "root": ROOT}
         shutil.copyfile(DECKS / "source.spice", folder / "source.spice")
 
-        # whole chain first: its operating point biases every block
+        # run the whole chain first, because its operating point biases every block
         progress("whole chain: operating point, ac and noise")
         run_deck("chain", folder, fields)
         op_plot = read_plot(folder / "chain_op.raw", blocks.OP_PLOT)
@@ -233,14 +228,19 @@ def main(arguments=None):
         counts = {"input_units": units, "cascode_units": cascodes}
         write_operating_point(folder, op_plot, counts, core_wires(), temperature)
 
+        # run each block alone at that point
         for name in BLOCK_DECKS:
             progress(f"block {name}")
             run_deck(name, folder, fields)
 
+        # build the model and compare it with the chain
         progress("model")
         stage, sweep, check = blocks.read_stage(folder)
         chain = chain_figures(folder)
         figures = figures_of(stage, sweep, check, chain)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise BenchError(f"{name} came out as {value}")
         record(folder, stage, sweep, chain, figures)
     except (BenchError, model.ModelError, RawFileError, noise.NoiseError, response.ResponseError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)

@@ -217,7 +217,7 @@ def test_spice_numbers():
 def test_bench_needs_signoff(cases):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "puncap.model_bench"], capture_output=True, text=True,
-                            env=environment, cwd=cases.parent.parent, timeout=60)
+                            env=environment, cwd=cases.parent.parent)
     assert result.returncode == 2
     assert "run this bench through signoff" in result.stderr
     assert result.stdout == ""

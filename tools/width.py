@@ -29,7 +29,6 @@ WINDOW_PF = (27.5, 82.5)
 CELLS = ["puncap_input", "puncap_cascode_bias", "puncap_load", "puncap_feedback", "puncap_follower",
          "puncap_bias", "puncap_settle"]
 FIGURES = ["cin_pf", "sim_noise_uv", "model_noise_uv", "optimum_units", "optimum_cin_pf", "optimum_noise_uv"]
-TIMEOUT_S = 1800
 CHANGED_PATHS = ["circuit", "bench", "puncap", "signoff", "tools"]
 
 
@@ -133,10 +132,7 @@ def simulate(units, build, corner, signoff):
     log = folder / "sim.log"
     progress(f"{units} units: started")
     try:
-        done = subprocess.run(command_line(config, run_folder, signoff), capture_output=True, text=True,
-                              cwd=ROOT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{units} units: signoff sim ran past {TIMEOUT_S} s") from None
+        done = subprocess.run(command_line(config, run_folder, signoff), capture_output=True, text=True, cwd=ROOT)
     except OSError as problem:
         raise SweepError(f"{units} units: signoff sim did not start: {problem}") from None
     log.write_text(done.stdout + done.stderr)

@@ -28,7 +28,7 @@ The loop is closed around the input stage. The stage output `so` sits at the inp
 
 ## Results
 
-Every row of the specification at every corner, as the sign-off run inside the last CI run on a clean clone gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics, and model_agreement compares the model with the whole chain's `.noise` on that netlist. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+Every row of the specification at every corner, as the sign-off run inside the CI run on a clean clone at commit c85af80 gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics, and model_agreement compares the model with the whole chain's `.noise` on that netlist. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -176,4 +176,4 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. Its last run, on a clean clone with an empty HOME, took 143 s of wall time and 8.7 CPU-minutes on an 8-core machine, and ended with SIGNOFF OPEN for puncap (model_agreement open) and SIGNOFF PASS for puncap_input. The results and headroom tables above, typed out again from that run, are the same.
+`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit c85af80, with an empty HOME, took 171 s of wall time on an 8-core machine (its CPU time was not measured) and ended with SIGNOFF PASS for puncap, with both planted circuit faults caught, and SIGNOFF PASS for puncap_input. The results, headroom and model tables above were typed out again from that run and are the same as those of the sign-off run in the work tree before it.
