@@ -17,7 +17,7 @@ set filetype=ascii
 set appendwrite
 
 * step the gate around its operating point
-* The steps span a quarter to four times the unit current, which the width curve needs; 0 is the chain's own point.
+* The steps span about a seventh to fourteen times the unit current at tt, which the width curve needs. Step 0 is the chain's own point.
 let gate_dc = @vgate[dc]
 foreach step -0.09 -0.06 -0.04 -0.02 0 0.02 0.04 0.07 0.1 0.14 0.18 0.23
   let gate_now = gate_dc + $step
