@@ -261,7 +261,7 @@ Model
      - minor (model)
      - The model's gain was 0.085 dB above the chain's at tt, because it left out the coupling from so to the gate through the drain node and the motion of the bias lines with so (10.1 against 16.0 uS on so).
      - The coupling adds to the feedback admittance, and the bias deck drives so with the lines free.
-     - model bench at tt: 5.773 dB against the chain's 5.734 dB. The rest is the cascode gate's motion, which the input deck holds still. The gain is a model figure and no row judges it.
+     - model bench at tt: 5.773 dB against the chain's 5.734 dB. Most of the rest is the cascode gate's motion, which the input deck holds still (5.762 dB from the chain with an ideal source on ncg, scratch run). The gain is a model figure and no row judges it.
    * - M3
      - minor (model)
      - make width stopped at 32 units: a count taken from an end of the unit sweep divided back to a current just outside it.

@@ -109,11 +109,11 @@ Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributi
 | Cin of least band noise (pF) | 43.7 | 43.5 | 38.6 | 48.0 | 43.1 |
 | Units of least band noise | 55.1 | 53.1 | 50.3 | 57.7 | 55.3 |
 
-The model's band noise lies within 0.003 dB of the chain's at every corner, and its gain within 0.05 dB. The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 48 to 53 pF, which costs 0.01 to 0.05 dB of band noise. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)): the points lie within 0.02 dB of the curve, and the lowest is at 56 units.
+The model's band noise lies within 0.003 dB of the chain's at every corner. Its gain reads 0.03 to 0.05 dB above the chain's, mainly because the input deck holds the cascode gate still (note "Model and the input's drain node"). The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 48 to 53 pF, which costs 0.01 to 0.05 dB of band noise. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)): the points lie within 0.02 dB of the curve, and the lowest is at 56 units.
 
 ### Crossings
 
-Each bench ran once, outside CI, at the four crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there. The misses are all in rows that the specification states at tt alone: the supply current reaches 8.27 mA at ff, 105 C, 1.62 V, HD3 is -57.6 to -57.9 dBc at two crossings, and the noise at 1 MHz exceeds the stretch goal at the hot ones.
+Each bench ran once, outside CI, at the four crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0033 dB of the chain's band noise. The misses are all in rows that the specification states at tt alone: the supply current reaches 8.27 mA at ff, 105 C, 1.62 V, HD3 is -57.6 to -57.9 dBc at two crossings, and the noise at 1 MHz exceeds the stretch goal at the hot ones.
 
 ### Planted faults
 
