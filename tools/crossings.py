@@ -14,7 +14,7 @@ import sys
 import time
 import tomllib
 
-from results_table import limit_text
+from results_table import limit_text, value_text
 
 BENCHES = ["ac", "noise", "loop", "startup", "tone", "incap", "dc"]
 HEADROOM = ["input", "cascode", "load", "load_cascode", "follower", "source"]
@@ -147,13 +147,6 @@ def sources(root):
                              capture_output=True, text=True, cwd=root).stdout.split("\n")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root).stdout.strip()
     return digest.hexdigest(), commit or "unknown", sorted(line[3:] for line in changed if line.strip())
-
-
-def value_text(row, value):
-    text = f"{value:.4g}"
-    if float(text) in (row.get("min"), row.get("max")):
-        text = f"{value:.6g}"
-    return text
 
 
 def points(row):

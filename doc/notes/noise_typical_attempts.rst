@@ -5,7 +5,7 @@ The stretch row noise_1mhz_typical asks for 7 nV/rtHz at 1 MHz at tt. The drawn 
 
 Three attempts were run at tt. None was kept.
 
-1. Fewer input units at the same current. `make width` (schematics, tt, at the commit named in "Noise against input width") gives 6.931 nV/rtHz at 48 units and 6.944 at 56 against 6.992 at 64. The model of the extracted core's block runs puts 48 to 52 units at 7.08 nV/rtHz, so this alone does not reach the goal, and it needs the core drawn again.
+1. Fewer input units at the same current. `make width` (schematics, tt, at the commit named in "Noise against input width") gives 6.931 nV/rtHz at 48 units and 6.944 at 56 against 6.992 at 64. The model, built from the block runs of the model bench at tt on the extracted core and spread over fewer units, puts 48 to 52 units at 7.08 nV/rtHz, so this alone does not reach the goal, and it needs the core drawn again.
 2. The stage current from 5.0 to 5.5 mA (the pload reference copy from 20 to 18.2 um). The noise bench on the extracted core read 7.019 nV/rtHz, with a supply current of 6.50 mA (dc bench). The model had predicted 7.011.
 3. The stage current to 5.75 mA (reference copy 17.4 um). The noise bench read 6.967 nV/rtHz and the supply current was 6.71 mA. The tone bench gave 4.629 dB at ss_cold (4.651 before), 75 mV of smallest headroom there, and 58.7 mV at ff_hot and 62.9 mV at ff_hot at 1.62 V. The model bench's chain gave 4.640 dB at ss_cold and 1 MHz.
 
