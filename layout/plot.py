@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """puncap_input layout plot"""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +25,16 @@ LAYERS = [
 ]
 
 
+def script_commit(script="layout/puncap_input.py"):
+    """The last commit that changed the layout script, with a mark if the work tree differs from it."""
+    root = Path(__file__).resolve().parent.parent
+    log = subprocess.run(["git", "log", "-1", "--format=%h", "--", script], cwd=root, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", script], cwd=root, capture_output=True, text=True)
+    if log.returncode or status.returncode or not log.stdout.strip():
+        raise SystemExit(f"plot: git cannot name the commit of {script}")
+    return log.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
+
+
 def plot(source, target):
     cell = gdstk.read_gds(source).top_level()[0]
     shapes = {}
@@ -46,7 +57,8 @@ def plot(source, target):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{cell.name}, {right - left:.1f} um x {top - bottom:.1f} um", fontsize=9)
+    axes.set_title(f"{cell.name}, {right - left:.1f} um x {top - bottom:.1f} um, "
+                   f"drawn by layout/puncap_input.py at commit {script_commit()}", fontsize=9)
     axes.tick_params(labelsize=7)
     axes.legend(handles=[Patch(color=colour, alpha=0.6, label=name) for name, _, colour in LAYERS],
                 loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)

@@ -90,7 +90,7 @@ def read_values(path):
 
 
 def describe_run(run, config):
-    """One line that names the run: configuration, folder, date of values.csv and commit."""
+    """One line that names the run: configuration, verdict, commit and date of values.csv."""
     stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime, datetime.timezone.utc)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
@@ -107,8 +107,7 @@ def describe_run(run, config):
             raise DatasheetError(f"{shown(report)} names the configuration {summary.get('name')}, "
                                  f"not {pathlib.Path(config).stem}")
         verdict = f"SIGNOFF {summary.get('verdict')}"
-    return (f"signoff run {config} ({verdict}), results in {shown(run)}, "
-            f"values.csv of {stamp:%Y-%m-%d %H:%M} UTC, commit {commit}")
+    return f"signoff run {config} ({verdict}) at commit {commit}, values.csv of {stamp:%Y-%m-%d %H:%M} UTC"
 
 
 def required_corners(row, corners):
