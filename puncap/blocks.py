@@ -1,29 +1,32 @@
-# Model parameters from the block runs of the model bench
+# Block figures from the model bench's runs
 
-import math
 import pathlib
 import re
+from dataclasses import replace
 
 import numpy as np
 
 from puncap import contrib
-from puncap.model import ModelError, Stage, Unit, UnitSweep, fit_drain_noise
+from puncap.model import (BOLTZMANN, Cascode, ModelError, Stage, Unit, UnitSweep, Wiring, fit_drain_noise,
+                          fit_resistor)
 from puncap.rawfile import RawFileError, read_plots
 
 OP_PLOT = "Operating Point"
 AC_PLOT = "AC Analysis"
 NOISE_PLOT = "Noise Spectral Density Curves"
+SPOT = 1e6
 
 # the plots that each block run writes, in order
 RUNS = {
-    "input": [AC_PLOT, AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT],
-    "load": [NOISE_PLOT],
-    "feedback": [AC_PLOT, AC_PLOT, NOISE_PLOT],
+    "cascode": [AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT],
+    "capacitor": [AC_PLOT, AC_PLOT],
+    "feedback": [AC_PLOT, AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT],
+    "load": [AC_PLOT, NOISE_PLOT],
     "follower": [AC_PLOT, NOISE_PLOT],
-    "bias": [OP_PLOT, AC_PLOT, NOISE_PLOT, NOISE_PLOT, NOISE_PLOT],
-    "cascode": [NOISE_PLOT],
+    "bias": [OP_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT, NOISE_PLOT, NOISE_PLOT],
+    "input": [AC_PLOT, AC_PLOT, NOISE_PLOT],
 }
-UNIT_RUN = [OP_PLOT, AC_PLOT, NOISE_PLOT]
+UNIT_RUN = [OP_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT]
 
 # (term, device path prefix) for the devices of each block's noise run
 DEVICE_GROUPS = {
@@ -32,6 +35,17 @@ DEVICE_GROUPS = {
     "feedback": [("resistor", "xfeedback.")],
     "follower": [("follower", "xfollower.xfol"), ("source", "xfollower.xsrc"), ("output_load", "rl")],
     "bias": [("bias", "xbias."), ("bias", "xcascode."), ("bias", "xsettle.")],
+}
+
+# wiring parameters that the bench writes from the core's netlist and puncap_core's estimates
+WIRING = {
+    "gate": ["cx_gate"],
+    "gate_drain": ["cx_gate_drain"],
+    "gate_feedback": ["cx_gate_feedback"],
+    "gate_wire": ["c_wire_in"],
+    "drain": ["cx_drain"],
+    "drain_so": ["cx_drain_so"],
+    "so": ["cx_so", "c_wire_so", "c_wire_fb"],
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -147,29 +161,113 @@ def frequency_of(plot, block, grid=None):
     return frequency
 
 
+def into(plot, block, source):
+    """Current from the circuit into the device side of a bench source, which ngspice gives with the other sign."""
+    return -vector(plot, block, f"i({source})")
+
+
+def spot(plot, block, values, at=SPOT):
+    """Real part at the sweep's first point and capacitance Im / w at a spot frequency."""
+    frequency = frequency_of(plot, block)
+    values = np.asarray(values, dtype=complex)
+    capacitance = float(np.interp(at, frequency, values.imag / (2 * np.pi * frequency)))
+    return float(values.real[0]), capacitance
+
+
 def read_unit_sweep(folder, temperature):
-    """The unit's figures at each gate step: current, gm at the lowest frequency, Cgg at 1 MHz, drain noise fit."""
+    """The unit's figures at each gate step: current, gm, gds, Cgg, Cgd and Cdd, and the drain noise fit."""
     plots = block_plots(folder, "unit", UNIT_RUN)
     units, gates, misfits = [], [], []
-    for index in range(0, len(plots), 3):
-        operating_point, response, spectrum = plots[index:index + 3]
+    for index in range(0, len(plots), len(UNIT_RUN)):
+        operating_point, gate_run, drain_run, spectrum = plots[index:index + len(UNIT_RUN)]
         current = -float(vector(operating_point, "unit", "i(vdrain)")[0])
         gate = float(vector(operating_point, "unit", "v(gate)")[0])
-        frequency = frequency_of(response, "unit")
-        drain = vector(response, "unit", "i(vdrain)")
-        gm = abs(float(np.real(drain[0])))
-        gate_current = -vector(response, "unit", "i(vgate)")
-        cgg = float(np.interp(1e6, frequency, gate_current.imag / (2 * np.pi * frequency)))
+
+        # gate driven: gm from the drain's current, Cgg from the gate's
+        gm, cdg = spot(gate_run, "unit", into(gate_run, "unit", "vdrain"))
+        gm, cdg = abs(gm), -cdg
+        _, cgg = spot(gate_run, "unit", into(gate_run, "unit", "vgate"))
+
+        # drain driven: gds and the drain's capacitance, and Cgd from the current that reaches the gate
+        frequency_of(drain_run, "unit", frequency_of(gate_run, "unit"))
+        gds, cdd = spot(drain_run, "unit", into(drain_run, "unit", "vdrain"))
+        _, cgd = spot(drain_run, "unit", -into(drain_run, "unit", "vgate"))
+
         drain_noise, misfit = fit_drain_noise(frequency_of(spectrum, "unit"),
                                               vector(spectrum, "unit", "onoise_spectrum"), gm, temperature)
-        units.append(Unit(current=current, gm=gm, cgg=cgg, noise=drain_noise))
+        units.append(Unit(current=current, gm=gm, cgg=cgg, noise=drain_noise, gds=gds, cgd=cgd, cdd=cdd, cdg=cdg))
         gates.append(gate)
         misfits.append(misfit)
     return units, gates, misfits
 
 
+def read_cascode(folder, count, grid):
+    """The cascodes together: one cascode's admittances with each terminal driven in turn, and its noise."""
+    plots = block_plots(folder, "cascode", RUNS["cascode"])
+    source_run, drain_run, gate_run, spectrum = plots
+    for plot in plots:
+        frequency_of(plot, "cascode", grid)
+
+    gms = -spot(source_run, "cascode", into(source_run, "cascode", "vdrain"))[0]
+    _, c_source = spot(source_run, "cascode", into(source_run, "cascode", "vsource"))
+    _, c_gate_source = spot(source_run, "cascode", into(source_run, "cascode", "vgate"))
+    gds, c_drain = spot(drain_run, "cascode", into(drain_run, "cascode", "vdrain"))
+    _, c_gate_drain = spot(drain_run, "cascode", into(drain_run, "cascode", "vgate"))
+    gm, c_drain_gate = spot(gate_run, "cascode", into(gate_run, "cascode", "vdrain"))
+    _, c_source_gate = spot(gate_run, "cascode", into(gate_run, "cascode", "vsource"))
+    _, c_gate = spot(gate_run, "cascode", into(gate_run, "cascode", "vgate"))
+    noise = vector(spectrum, "cascode", "onoise_spectrum") ** 2
+    # the cross terms come out as -j w C, so their capacitances change sign
+    return Cascode(gm=count * gm, gms=count * gms, gds=count * gds, c_source=count * c_source,
+                   c_drain=count * c_drain, c_gate=count * c_gate, c_gate_source=-count * c_gate_source,
+                   c_gate_drain=-count * c_gate_drain, c_source_gate=-count * c_source_gate,
+                   c_drain_gate=-count * c_drain_gate, noise=count * noise)
+
+
+def read_capacitor(folder, grid):
+    """Cf between the plates, and what each plate has to the substrate."""
+    top_run, bottom_run = block_plots(folder, "capacitor", RUNS["capacitor"])
+    frequency_of(top_run, "capacitor", grid)
+    frequency_of(bottom_run, "capacitor", grid)
+    _, c_feedback = spot(top_run, "capacitor", -into(top_run, "capacitor", "vfb"))
+    _, c_top = spot(top_run, "capacitor", into(top_run, "capacitor", "vgate"))
+    _, c_bottom = spot(bottom_run, "capacitor", into(bottom_run, "capacitor", "vfb"))
+    if not c_feedback > 0:
+        raise BlockRunError("capacitor", f"gives Cf = {c_feedback * 1e12:.4g} pF")
+    return c_feedback, c_top - c_feedback, c_bottom - c_feedback
+
+
+def read_resistor(folder, grid, temperature):
+    """The resistor line and its switch, and the block's own noise into the gate against 4kT Re(y11)."""
+    gate_run, fb_run, gate_low, fb_low, spectrum = block_plots(folder, "feedback", RUNS["feedback"])
+    frequency_of(gate_run, "feedback", grid)
+    frequency_of(fb_run, "feedback", grid)
+    low_frequency = float(frequency_of(gate_low, "feedback")[0])
+    low = np.array([[into(gate_low, "feedback", "vgate")[0], into(fb_low, "feedback", "vgate")[0]],
+                    [into(gate_low, "feedback", "vfb")[0], into(fb_low, "feedback", "vfb")[0]]])
+    transfer = into(fb_run, "feedback", "vgate")
+    resistor, misfit = fit_resistor(low_frequency, low, grid, transfer)
+
+    # the block's own noise against the line's
+    measured = grouped_power(spectrum, "feedback")["resistor"]
+    into_gate, _, _ = resistor.noise(2 * np.pi * grid, temperature)
+    band = (grid >= 150e3) & (grid <= 1.7e6)
+    ratio = float(np.sqrt(np.mean(measured[band] / into_gate[band])))
+    return resistor, misfit, ratio
+
+
+def read_wiring(params, c_top=0.0, c_bottom=0.0):
+    """The wiring capacitances, with what the feedback capacitor's plates have to the substrate."""
+    values = {}
+    for name, keys in WIRING.items():
+        values[name] = sum(need(params, key, "operating_point") for key in keys)
+    values["gate"] += c_top
+    values["so"] += c_bottom
+    return Wiring(**values)
+
+
 def read_stage(folder):
-    """The stage's model from the block runs in folder, with the unit sweep and the fit's worst misfit in dB."""
+    """The stage's model from the block runs in folder, with the unit sweep and the bookkeeping checks."""
     folder = pathlib.Path(folder)
     params = read_params(folder / "operating_point.spice")
     source = read_params(folder / "source.spice")
@@ -186,44 +284,22 @@ def read_stage(folder):
     unit = units[nominal]
     sweep = UnitSweep(units)
 
-    # input core: gate, so, fb and ncg driven in turn, then its noise into so
-    core = block_plots(folder, "input", RUNS["input"])
-    frequency = frequency_of(core[0], "input")
-    omega = 2 * np.pi * frequency
-    y_gate_core = -vector(core[0], "input", "i(vgate)")
-    gm_core = -vector(core[0], "input", "i(vso)")
-    y_cf = vector(core[0], "input", "i(vfb)")
-    drain_swing = vector(core[0], "input", "v(xinput.dn)")
-    y_so_core = -vector(core[1], "input", "i(vso)")
-    y_so_gate = vector(core[1], "input", "i(vgate)")
-    y_fb_core = -vector(core[2], "input", "i(vfb)")
-    y_cf_reverse = vector(core[2], "input", "i(vgate)")
-    ncg_to_so = np.abs(vector(core[3], "input", "i(vso)"))
-    y_gate_drain = vector(core[3], "input", "i(vgate)") / vector(core[3], "input", "v(xinput.dn)")
-    y_miller = -y_gate_drain * drain_swing
-    core_noise = grouped_power(core[4], "input")
-    frequency_of(core[4], "input", frequency)
-
-    # one cascode's channel noise
-    cascode = block_plots(folder, "cascode", RUNS["cascode"])
-    frequency_of(cascode[0], "cascode", frequency)
-    cascode_noise = cascodes_count * vector(cascode[0], "cascode", "onoise_spectrum") ** 2
-
-    # feedback resistor and its bypass, both ends driven in turn
-    resistor = block_plots(folder, "feedback", RUNS["feedback"])
-    frequency_of(resistor[0], "feedback", frequency)
-    y_r_gate = -vector(resistor[0], "feedback", "i(vgate)")
-    y_r = vector(resistor[0], "feedback", "i(vfb)")
-    y_r_fb = -vector(resistor[1], "feedback", "i(vfb)")
-    resistor_noise = grouped_power(resistor[2], "feedback")
+    # the other devices of the core, each alone
+    load = block_plots(folder, "load", RUNS["load"])
+    grid = frequency_of(load[0], "load")
+    cascode = read_cascode(folder, cascodes_count, grid)
+    c_feedback, c_top, c_bottom = read_capacitor(folder, grid)
+    resistor, resistor_misfit, resistor_noise_ratio = read_resistor(folder, grid, temperature)
+    wiring = read_wiring(params, c_top, c_bottom)
 
     # load, follower and bias lines
-    load = block_plots(folder, "load", RUNS["load"])
-    frequency_of(load[0], "load", frequency)
-    load_noise = grouped_power(load[0], "load")
+    frequency_of(load[1], "load", grid)
+    y_load = into(load[0], "load", "vso")
+    load_noise = grouped_power(load[1], "load")
 
     follower = block_plots(folder, "follower", RUNS["follower"])
-    frequency_of(follower[0], "follower", frequency)
+    for plot in follower:
+        frequency_of(plot, "follower", grid)
     follower_gain = vector(follower[0], "follower", "v(out)")
     follower_noise = grouped_power(follower[1], "follower")
 
@@ -231,53 +307,72 @@ def read_stage(folder):
     if float(vector(bias[0], "bias", "ibias_ua")[0]) < 1:
         raise BlockRunError("bias", "its operating point fell into the zero-current state")
     for plot in bias[1:]:
-        frequency_of(plot, "bias", frequency)
-    y_stage = -vector(bias[1], "bias", "i(vso)")
-    bias_so = grouped_power(bias[2], "bias")
-    bias_out = grouped_power(bias[3], "bias")
-    bias_ncg = grouped_power(bias[4], "bias")
+        frequency_of(plot, "bias", grid)
+    y_so = into(bias[1], "bias", "vso")
+    y_ncg = 1 / vector(bias[2], "bias", "v(ncg)")
+    bias_so = grouped_power(bias[3], "bias")
+    bias_out = grouped_power(bias[4], "bias")
+    bias_ncg = grouped_power(bias[5], "bias")
 
-    # node admittances
-    wire = {name: need(params, name, "operating_point") for name in ("c_wire_in", "c_wire_so", "c_wire_fb")}
-    y_gate = (y_gate_core - y_cf - 1j * omega * units_count * unit.cgg - y_miller
-              + (y_r_gate - y_r) + 1j * omega * wire["c_wire_in"])
-    y_feedback = y_cf + y_r + y_so_gate
-    y_so = (y_so_core - y_so_gate + (y_fb_core - y_cf_reverse) + y_stage + (y_r_fb - y_r)
-            + 1j * omega * (wire["c_wire_so"] + wire["c_wire_fb"]))
-
-    noise_so = {
-        "load": load_noise["load"],
-        "load_cascode": load_noise["load_cascode"],
-        "bias": bias_so["bias"],
-        "cascode_gate": bias_ncg["bias"] * ncg_to_so ** 2,
-    }
-    noise_out = {
-        "follower": follower_noise["follower"],
-        "source": follower_noise["source"],
-        "output_load": follower_noise["output_load"],
-        "bias_follower": bias_out["bias"],
-    }
     stage = Stage(
         temperature=temperature,
-        frequency=frequency,
+        frequency=grid,
         units=units_count,
         unit=unit,
-        cascode_transfer=gm_core / (units_count * unit.gm),
+        cascode=cascode,
+        resistor=resistor,
+        wiring=wiring,
         c_antenna=need(source, "c_antenna", "source"),
         c_cable=need(source, "c_cable", "source"),
-        y_gate=y_gate,
-        y_miller=y_miller,
-        y_feedback=y_feedback,
+        c_feedback=c_feedback,
         y_so=y_so,
         follower=follower_gain,
-        noise_cascode=cascode_noise,
-        noise_so=noise_so,
-        noise_gate={"resistor": resistor_noise["resistor"]},
-        noise_out=noise_out,
+        y_ncg=y_ncg,
+        noise_so={"load": load_noise["load"], "load_cascode": load_noise["load_cascode"], "bias": bias_so["bias"]},
+        noise_ncg={"cascode_gate": bias_ncg["bias"]},
+        noise_out={"follower": follower_noise["follower"], "source": follower_noise["source"],
+                   "output_load": follower_noise["output_load"], "bias_follower": bias_out["bias"]},
     )
-    check = {
+    check = read_core_check(folder, stage, temperature)
+    check.update({
         "unit_fit_db": float(max(misfits)),
-        "core_input_ratio": float(np.sqrt(np.mean(core_noise["input_core"]
-                                                  / (units_count * unit.noise.density(frequency, unit.gm, temperature))))),
-    }
+        "resistor_fit_db": resistor_misfit,
+        "resistor_noise_ratio": resistor_noise_ratio,
+        "load_gout_us": float(y_load.real[0]) * 1e6,
+    })
     return stage, sweep, check
+
+
+def read_core_check(folder, stage, temperature):
+    """The drawn core's own runs beside the model's sum of its parts, for bookkeeping only."""
+    gate_run, so_run, spectrum = block_plots(folder, "input", RUNS["input"])
+    for plot in (gate_run, so_run, spectrum):
+        frequency_of(plot, "input", stage.frequency)
+    at = np.argmin(np.abs(stage.frequency - SPOT))
+    omega = 2 * np.pi * stage.frequency[at]
+
+    core_gate = into(gate_run, "input", "vgate")[at].imag / omega
+    core_gm = abs(into(gate_run, "input", "vso")[0])
+    core_drain_gain = float(np.real(vector(gate_run, "input", "v(xinput.dn)")[0]))
+    core_gout = float(into(so_run, "input", "vso").real[0])
+    core_noise = grouped_power(spectrum, "input")["input_core"]
+
+    # the core's deck holds ncg
+    stage = replace(stage, y_ncg=None)
+    wiring = stage.wiring
+    drawn = wiring.gate + wiring.gate_drain + wiring.gate_feedback
+    miller = -(1j * stage.omega * stage.c_miller * stage.drain_gain())[at].imag / omega
+    unit = stage.unit
+    units_noise = np.abs(stage.cascode_transfer()) ** 2 * stage.units * unit.noise.density(stage.frequency, unit.gm,
+                                                                                          temperature)
+    return {
+        "core_gate_pf": core_gate * 1e12,
+        "model_core_gate_pf": (stage.c_in + drawn + stage.c_feedback + miller) * 1e12,
+        "core_drain_gain": core_drain_gain,
+        "model_drain_gain": float(np.real(stage.drain_gain()[0])),
+        "core_gm_ms": core_gm * 1e3,
+        "model_gm_ms": float(np.abs(stage.gm()[0])) * 1e3,
+        "core_gout_us": core_gout * 1e6,
+        "model_gout_us": float(stage.y_out().real[0]) * 1e6,
+        "core_input_ratio": float(np.sqrt(np.mean(core_noise / units_noise))),
+    }

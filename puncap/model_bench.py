@@ -1,6 +1,7 @@
 # Model bench: block runs, the model, and the whole chain's .noise
 
 import argparse
+import dataclasses
 import json
 import os
 import pathlib
@@ -12,7 +13,7 @@ import sys
 import numpy as np
 
 from puncap import blocks, model, noise, response
-from puncap.rawfile import RawFileError, read_plot, read_plots
+from puncap.rawfile import RawFileError, read_plot
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -31,7 +32,11 @@ OPERATING_POINT = {
     "v_pfol": "v(xdut.xcore.pfol)",
     "v_settle": "v(xdut.xcore.settle)",
 }
-BLOCK_DECKS = ["unit", "cascode", "input", "load", "feedback", "follower", "bias"]
+BLOCK_DECKS = ["unit", "cascode", "capacitor", "feedback", "load", "follower", "bias", "input"]
+
+# the core's nets as the model sees them
+GROUND_NETS = {"vss", "ncg", "0", "gnd"}
+FEEDBACK_NETS = {"so", "fb"}
 
 
 class BenchError(RuntimeError):
@@ -77,13 +82,18 @@ def core_wires(path=CORE):
     return wires
 
 
-def core_devices(netlist, drain, gate):
-    """The nfets of puncap_input in netlist on the given drain and gate nets: their count and the first one's model and sizes."""
-    lines = pathlib.Path(netlist).read_text().splitlines()
-    inside, units = False, []
-    for line in lines:
+def input_cell(netlist):
+    """The element lines of puncap_input in netlist, with continuation lines joined."""
+    joined = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside, elements = False, []
+    for line in joined:
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("*"):
             continue
         if fields[0].lower() == ".subckt" and len(fields) > 1:
             inside = fields[1] == "puncap_input"
@@ -91,12 +101,68 @@ def core_devices(netlist, drain, gate):
         if fields[0].lower() == ".ends":
             inside = False
             continue
-        if inside and fields[0].lower().startswith(("x", "m")) and len(fields) > 5 \
-                and fields[1] == drain and fields[2] == gate and "nfet" in fields[5]:
-            units.append(fields)
+        if inside:
+            elements.append(fields)
+    if not elements:
+        raise BenchError(f"{netlist} holds no subcircuit puncap_input")
+    return elements
+
+
+def core_devices(netlist, drain, gate):
+    """The nfets of puncap_input in netlist on the given drain and gate nets: their count and the first one's model and sizes."""
+    units = [fields for fields in input_cell(netlist)
+             if fields[0].lower().startswith(("x", "m")) and len(fields) > 5
+             and fields[1] == drain and fields[2] == gate and "nfet" in fields[5]]
     if not units:
         raise BenchError(f"{netlist} holds no nfet of puncap_input from {drain} with its gate on {gate}")
     return len(units), " ".join(units[0][5:])
+
+
+def core_capacitors(netlist):
+    """The feedback capacitor's MIM lines, and the core's other capacitors summed by what they join in the model."""
+    mim, wiring = [], {name: 0.0 for name in ("cx_gate", "cx_gate_drain", "cx_gate_feedback", "cx_drain",
+                                               "cx_drain_so", "cx_so")}
+    for fields in input_cell(netlist):
+        name = fields[0].lower()
+        if name.startswith("x") and len(fields) > 3 and "cap_mim" in fields[3]:
+            if {fields[1], fields[2]} != {"gate", "fb"}:
+                raise BenchError(f"{netlist}: MIM capacitor {fields[0]} joins {fields[1]} and {fields[2]}, not gate and fb")
+            mim.append(fields)
+            continue
+        if not name.startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise BenchError(f"{netlist}: capacitor line '{' '.join(fields)}' has no value")
+        try:
+            value = blocks.spice_number(fields[3])
+        except ValueError as error:
+            raise BenchError(f"{netlist}: capacitor {fields[0]}: {error}") from None
+        ends = {fields[1], fields[2]}
+        grounded = ends & GROUND_NETS
+        others = ends - GROUND_NETS
+        if not others:
+            continue
+        if others == {"gate"}:
+            key = "cx_gate"
+        elif others == {"gate", "dn"}:
+            key = "cx_gate_drain"
+        elif "gate" in others and len(others - {"gate"} - FEEDBACK_NETS) == 0 and not grounded:
+            key = "cx_gate_feedback"
+        elif others == {"dn"}:
+            key = "cx_drain"
+        elif "dn" in others and len(others - {"dn"} - FEEDBACK_NETS) == 0 and not grounded:
+            key = "cx_drain_so"
+        elif others <= FEEDBACK_NETS and grounded:
+            key = "cx_so"
+        elif others == FEEDBACK_NETS:
+            continue
+        else:
+            raise BenchError(f"{netlist}: capacitor {fields[0]} joins {fields[1]} and {fields[2]}, "
+                             f"which the model has no place for")
+        wiring[key] += value
+    if not mim:
+        raise BenchError(f"{netlist} holds no MIM capacitor of puncap_input between gate and fb")
+    return mim, wiring
 
 
 def write_device(folder, name, line):
@@ -107,6 +173,14 @@ def write_device(folder, name, line):
         f".ends {name}\n")
 
 
+def write_capacitor(folder, mim):
+    lines = ["* the feedback capacitor of puncap_input, copied from the netlist that signoff gives",
+             ".subckt feedback_capacitor gate fb"]
+    lines += [" ".join(fields) for fields in mim]
+    lines += [".ends feedback_capacitor"]
+    (folder / "feedback_capacitor.spice").write_text("\n".join(lines) + "\n")
+
+
 def write_operating_point(folder, op_plot, counts, wires, temperature):
     values = {}
     for name, net in OPERATING_POINT.items():
@@ -114,7 +188,7 @@ def write_operating_point(folder, op_plot, counts, wires, temperature):
             values[name] = float(op_plot.vector(net)[0])
         except RawFileError as error:
             raise BenchError(f"chain: {error}") from None
-    lines = ["* operating point of the whole chain, written by puncap.model_bench"]
+    lines = ["* operating point of the whole chain and the core's wiring, written by puncap.model_bench"]
     lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     lines += [f".param {name}={value:.6g}" for name, value in wires.items()]
     lines += [f".param {name}={count}" for name, count in counts.items()]
@@ -141,14 +215,25 @@ def chain_figures(folder):
     }
 
 
+def term_figures(stage):
+    """Each term's band noise in uVrms and its density at 1 MHz in nV/rtHz, at the EMF."""
+    figures = {}
+    for name in stage.terms():
+        figures[f"term_{name}_uv"] = stage.band_noise(*BAND, names=[name]) * 1e6
+        figures[f"term_{name}_1mhz_nv"] = stage.density_at(SPOT, names=[name]) * 1e9
+    return figures
+
+
 def figures_of(stage, sweep, check, chain):
     band = stage.band_noise(*BAND)
     optimum, optimum_noise = model.optimum_units(stage, sweep, *BAND)
-    unit = stage.unit
+    unit, cascode, resistor = stage.unit, stage.cascode, stage.resistor
     thermal = unit.noise.white(unit.gm, stage.temperature)
     corner = (unit.noise.flicker / thermal) ** (1 / unit.noise.exponent)
-    loop = np.interp(SPOT, stage.frequency, np.abs(stage.loop_gain))
-    return {
+    at = int(np.argmin(np.abs(stage.frequency - SPOT)))
+    equation_17 = noise.band_noise(stage.frequency, np.sqrt(stage.equation_17()), *BAND)
+    input_band = stage.band_noise(*BAND, names=["input_thermal", "input_flicker"])
+    figures = {
         "error_db": abs(20 * np.log10(band / chain["band"])),
         "model_noise_uv": band * 1e6,
         "sim_noise_uv": chain["band"] * 1e6,
@@ -157,22 +242,44 @@ def figures_of(stage, sweep, check, chain):
         "model_gain_db": stage.gain_db(SPOT),
         "sim_gain_db": chain["gain_db"],
         "gain_error_db": stage.gain_db(SPOT) - stage.ideal_gain_db(),
-        "loop_gain_db": 20 * np.log10(loop),
+        "loop_gain_db": 20 * np.log10(np.abs(stage.loop_gain()[at])),
+        "follower_loss_db": -20 * np.log10(np.abs(stage.follower[at])),
         "gamma": unit.noise.gamma,
         "flicker_exponent": unit.noise.exponent,
         "flicker_corner_khz": corner / 1e3,
-        "gm_ms": float(np.abs(stage.gm[0])) * 1e3,
-        "cin_pf": stage.c_in * 1e12,
-        "cp_chip_pf": stage.c_parasitic * 1e12,
+        "unit_gm_ms": unit.gm * 1e3,
+        "unit_cgg_pf": unit.cgg * 1e12,
+        "unit_cgd_pf": unit.cgd * 1e12,
+        "gm_ms": stage.units * unit.gm * 1e3,
+        "stage_gm_ms": float(np.abs(stage.gm()[0])) * 1e3,
+        "cascode_gms_ms": cascode.gms * 1e3,
+        "cascode_gds_us": cascode.gds * 1e6,
+        "drain_gain": float(np.real(stage.drain_gain()[0])),
+        "gout_us": float(np.real(stage.y_out()[0] + stage.y_so[0])) * 1e6,
+        "ca_pf": stage.c_antenna * 1e12,
+        "cp_pf": stage.c_cable * 1e12,
         "cf_pf": stage.c_feedback * 1e12,
-        "thermal_optimum_pf": stage.c_source / 3 * 1e12,
-        "flicker_optimum_pf": stage.c_source * 1e12,
+        "cin_pf": stage.c_in * 1e12,
+        "cw_pf": stage.c_w * 1e12,
+        "cw_drawn_pf": (stage.c_w - stage.wiring.gate_wire) * 1e12,
+        "c_resistor_pf": stage.c_resistor * 1e12,
+        "cp_chip_pf": (stage.c_w + stage.c_resistor) * 1e12,
+        "c_miller_pf": stage.c_miller * 1e12,
+        "noise_gain": stage.noise_gain_17,
+        "r_mohm": resistor.r / 1e6,
+        "r_line_pf": resistor.c_line * 1e12,
+        "bypass_gate_ff": resistor.c_gate_end * 1e15,
+        "equation_17_uv": equation_17 * 1e6,
+        "input_uv": input_band * 1e6,
+        "thermal_optimum_pf": stage.thermal_optimum * 1e12,
+        "flicker_optimum_pf": stage.flicker_optimum * 1e12,
         "optimum_units": optimum,
         "optimum_cin_pf": stage.with_units(optimum, sweep).c_in * 1e12,
         "optimum_noise_uv": optimum_noise * 1e6,
-        "unit_fit_db": check["unit_fit_db"],
-        "core_input_ratio": check["core_input_ratio"],
     }
+    figures.update(term_figures(stage))
+    figures.update({f"check_{name}": value for name, value in check.items()})
+    return figures
 
 
 def record(folder, stage, sweep, chain, figures):
@@ -201,47 +308,77 @@ def record(folder, stage, sweep, chain, figures):
     (folder / "model.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
+def check_finite(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} came out as {value}")
+
+
+def simulate(folder, header, netlist, temperature):
+    """Run the chain, then each block at its operating point, and return the model's figures."""
+    fields = {"header": header, "netlist": netlist, "root": ROOT}
+    shutil.copyfile(DECKS / "source.spice", folder / "source.spice")
+
+    # run the whole chain first, because its operating point biases every block
+    progress("whole chain: operating point, ac and noise")
+    run_deck("chain", folder, fields)
+    op_plot = read_plot(folder / "chain_op.raw", blocks.OP_PLOT)
+    units, unit_line = core_devices(netlist, "dn", "gate")
+    cascodes, cascode_line = core_devices(netlist, "so", "ncg")
+    mim, wiring = core_capacitors(netlist)
+    write_device(folder, "input_unit", unit_line)
+    write_device(folder, "cascode_unit", cascode_line)
+    write_capacitor(folder, mim)
+    counts = {"input_units": units, "cascode_units": cascodes}
+    write_operating_point(folder, op_plot, counts, {**core_wires(), **wiring}, temperature)
+
+    # run each block alone at that point
+    for name in BLOCK_DECKS:
+        progress(f"block {name}")
+        run_deck(name, folder, fields)
+    return evaluate(folder)
+
+
+def evaluate(folder, cgg_scale=1.0, units=None):
+    """The model from the block runs in folder against the chain's runs, optionally with Cgg scaled or N changed."""
+    progress("model")
+    stage, sweep, check = blocks.read_stage(folder)
+    if cgg_scale != 1.0:
+        stage = stage.with_unit(cgg=stage.unit.cgg * cgg_scale)
+        sweep = model.UnitSweep([dataclasses.replace(unit, cgg=unit.cgg * cgg_scale) for unit in sweep.units])
+    if units is not None:
+        stage = stage.with_units(units, sweep)
+    chain = chain_figures(folder)
+    figures = figures_of(stage, sweep, check, chain)
+    check_finite(figures)
+    return stage, sweep, chain, figures
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="block runs, the model and the whole chain's .noise")
-    parser.parse_args(arguments)
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
+    parser.add_argument("--again", metavar="FOLDER", type=pathlib.Path,
+                        help="evaluate the model again from the block runs of an earlier run in FOLDER, "
+                             "without signoff or ngspice")
+    parser.add_argument("--cgg-scale", type=float, default=1.0, help="with --again: scale every unit's Cgg")
+    parser.add_argument("--units", type=float, help="with --again: spread the stage current over this many units")
+    options = parser.parse_args(arguments)
+    if options.again is None and (options.cgg_scale != 1.0 or options.units is not None):
+        parser.error("--cgg-scale and --units need --again")
 
     try:
-        fields = {"header": header, "netlist": netlist, "root": ROOT}
-        shutil.copyfile(DECKS / "source.spice", folder / "source.spice")
-
-        # run the whole chain first, because its operating point biases every block
-        progress("whole chain: operating point, ac and noise")
-        run_deck("chain", folder, fields)
-        op_plot = read_plot(folder / "chain_op.raw", blocks.OP_PLOT)
-        units, unit_line = core_devices(netlist, "dn", "gate")
-        cascodes, cascode_line = core_devices(netlist, "so", "ncg")
-        write_device(folder, "input_unit", unit_line)
-        write_device(folder, "cascode_unit", cascode_line)
-        counts = {"input_units": units, "cascode_units": cascodes}
-        write_operating_point(folder, op_plot, counts, core_wires(), temperature)
-
-        # run each block alone at that point
-        for name in BLOCK_DECKS:
-            progress(f"block {name}")
-            run_deck(name, folder, fields)
-
-        # build the model and compare it with the chain
-        progress("model")
-        stage, sweep, check = blocks.read_stage(folder)
-        chain = chain_figures(folder)
-        figures = figures_of(stage, sweep, check, chain)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise BenchError(f"{name} came out as {value}")
-        record(folder, stage, sweep, chain, figures)
+        if options.again is not None:
+            stage, sweep, chain, figures = evaluate(options.again, options.cgg_scale, options.units)
+        else:
+            try:
+                folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+                header = os.environ["SIGNOFF_HEADER"]
+                netlist = os.environ["SIGNOFF_NETLIST"]
+                temperature = float(os.environ["SIGNOFF_TEMP"])
+            except KeyError as error:
+                print(f"model: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+                return 2
+            stage, sweep, chain, figures = simulate(folder, header, netlist, temperature)
+            record(folder, stage, sweep, chain, figures)
     except (BenchError, model.ModelError, RawFileError, noise.NoiseError, response.ResponseError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

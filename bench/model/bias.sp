@@ -16,6 +16,9 @@ rl out 0 {r_load}
 cl out 0 {c_load}
 cwire out 0 {c_wire_out}
 
+* current into the cascode gate line, for its admittance
+incg 0 ncg dc 0 ac 0
+
 * current into so as the noise output, 1 V per A
 hsense sense 0 vso 1
 
@@ -35,6 +38,14 @@ write bias.raw ibias_ua v(pload) v(pcasc) v(pfol) v(ncg)
 * admittance at so with the lines free
 ac dec 20 100k 10meg
 write bias.raw i(vso)
+
+* the cascode gate line's impedance, without the cascodes' gates
+alter vso ac = 0
+alter incg ac = 1
+ac dec 20 100k 10meg
+write bias.raw v(ncg)
+alter incg ac = 0
+alter vso ac = 1
 
 * noise of the lines at so, at the output and on the cascode gate, by device
 noise v(sense) vso dec 20 100k 10meg 1

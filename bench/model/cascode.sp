@@ -15,6 +15,23 @@ hsense sense 0 vdrain 1
 .control
 set num_threads=1
 set filetype=ascii
+set appendwrite
+
+* admittances, driving one terminal at a time
+alter vgate ac = 0
+alter vsource ac = 1
+ac dec 20 100k 10meg
+write cascode.raw i(vdrain) i(vgate) i(vsource)
+alter vsource ac = 0
+alter vdrain ac = 1
+ac dec 20 100k 10meg
+write cascode.raw i(vdrain) i(vgate) i(vsource)
+alter vdrain ac = 0
+alter vgate ac = 1
+ac dec 20 100k 10meg
+write cascode.raw i(vdrain) i(vgate) i(vsource)
+
+* channel noise with every terminal held
 noise v(sense) vgate dec 20 100k 10meg
 setplot previous
 write cascode.raw onoise_spectrum

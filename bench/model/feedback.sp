@@ -26,6 +26,17 @@ alter vfb ac = 1
 ac dec 20 100k 10meg
 write feedback.raw i(vfb) i(vgate)
 
+* the same at 1 kHz, where the line is still lumped, for R and its capacitance
+* At 1 kHz w R C is below 0.01 at every corner, so the line's distributed terms move R by less than 1e-5.
+alter vfb ac = 0
+alter vgate ac = 1
+ac lin 1 1k 1k
+write feedback.raw i(vgate) i(vfb)
+alter vgate ac = 0
+alter vfb ac = 1
+ac lin 1 1k 1k
+write feedback.raw i(vfb) i(vgate)
+
 * current noise into the gate node
 alter vfb ac = 0
 alter vgate ac = 1

@@ -18,26 +18,18 @@ set num_threads=1
 set filetype=ascii
 set appendwrite
 
-* admittances, driving one port at a time
-* The ncg run moves the drain node alone, which gives the gate's coupling to it.
+* gate driven, then so driven
+* These runs only check the model's bookkeeping of the core. No figure of the model is taken from them.
 alter vgate ac = 1
 ac dec 20 100k 10meg
-write input.raw i(vgate) i(vso) i(vfb) v(xinput.dn)
+write input.raw i(vgate) i(vso) v(xinput.dn)
 alter vgate ac = 0
 alter vso ac = 1
 ac dec 20 100k 10meg
 write input.raw i(vso) i(vgate)
-alter vso ac = 0
-alter vfb ac = 1
-ac dec 20 100k 10meg
-write input.raw i(vfb) i(vgate)
-alter vfb ac = 0
-alter vncg ac = 1
-ac dec 20 100k 10meg
-write input.raw i(vso) i(vgate) v(xinput.dn)
 
 * current noise into so, by device
-alter vncg ac = 0
+alter vso ac = 0
 alter vgate ac = 1
 noise v(sense) vgate dec 20 100k 10meg 1
 setplot previous

@@ -18,6 +18,10 @@ set num_threads=1
 set filetype=ascii
 set appendwrite
 
+* output admittance with its lines held
+ac dec 20 100k 10meg
+write load.raw i(vso)
+
 * current noise into so, by device
 noise v(sense) vso dec 20 100k 10meg 1
 setplot previous

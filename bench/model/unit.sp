@@ -24,8 +24,21 @@ foreach step -0.09 -0.06 -0.04 -0.02 0 0.02 0.04 0.07 0.1 0.14 0.18 0.23
   alter vgate dc = gate_now
   op
   write unit.raw i(vdrain) v(gate)
+
+  * gate driven: gm and Cgg
+  alter vdrain ac = 0
+  alter vgate ac = 1
   ac dec 20 100k 10meg
   write unit.raw i(vdrain) i(vgate)
+
+  * drain driven: gds, the drain's capacitance and Cgd
+  alter vgate ac = 0
+  alter vdrain ac = 1
+  ac dec 20 100k 10meg
+  write unit.raw i(vdrain) i(vgate)
+
+  alter vdrain ac = 0
+  alter vgate ac = 1
   noise v(sense) vgate dec 10 10k 100meg
   setplot previous
   write unit.raw onoise_spectrum
