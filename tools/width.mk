@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 
 .PHONY: width
 
-# run the model bench on the schematics at each unit count, three at a time, and rewrite doc/width.png and doc/width.rst
+# run the model bench on the schematics at each unit count, two at a time, and rewrite doc/width.png and doc/width.rst
 width:
-	$(PYTHON) $(WIDTH_TOOLS)/width.py --units $(WIDTH_UNITS) --jobs 3 --signoff $(SIGNOFF) \
+	$(PYTHON) $(WIDTH_TOOLS)/width.py --units $(WIDTH_UNITS) --jobs 2 --signoff $(SIGNOFF) \
 	  --png doc/width.png --rst doc/width.rst

@@ -28,7 +28,8 @@ CORNER = "tt"
 WINDOW_PF = (27.5, 82.5)
 CELLS = ["puncap_input", "puncap_cascode_bias", "puncap_load", "puncap_feedback", "puncap_follower",
          "puncap_bias", "puncap_settle"]
-FIGURES = ["cin_pf", "sim_noise_uv", "model_noise_uv", "optimum_units", "optimum_cin_pf", "optimum_noise_uv"]
+FIGURES = ["cin_pf", "sim_noise_uv", "model_noise_uv", "optimum_units", "optimum_cin_pf", "optimum_noise_uv", "cw_pf",
+           "c_resistor_pf", "cf_pf", "thermal_optimum_pf", "flicker_optimum_pf"]
 CHANGED_PATHS = ["circuit", "bench", "puncap", "signoff", "tools"]
 
 
@@ -258,7 +259,7 @@ def standing(reference, best):
             f"{decibels(reference['chain_uv'], best['chain_uv']):.2f} dB above it.")
 
 
-def document(points, optimum, reference, run_text, image):
+def document(points, optimum, reference, reference_figures, run_text, image):
     worst_model = max(abs(decibels(point["model_uv"], point["chain_uv"])) for point in points)
     worst_curve = max(abs(decibels(point["curve_uv"], point["chain_uv"])) for point in points)
     best_chain = min(points, key=lambda point: point["chain_uv"])
@@ -268,16 +269,23 @@ def document(points, optimum, reference, run_text, image):
         "Noise against input width",
         "=========================",
         "",
-        "The input array is sized by capacitive noise matching. Its gate capacitance Cin is matched to the "
-        "source capacitance Ca + Cp + Cf (antenna, cable and pad, feedback capacitor), with the thermal optimum "
-        "at a third of that sum and the flicker optimum at the whole of it, and the specification holds Cin "
-        "within 27.5 to 82.5 pF. "
+        "The input array is sized by capacitive noise matching. Cin, the number of units N times one unit's gate "
+        "capacitance Cgg at the operating point, is matched to the rest of the gate node: the antenna Ca, the cable "
+        "and pad Cp, the feedback capacitor Cf, the wiring Cw, and the feedback resistor's and its bypass switch's "
+        "parasitics. The thermal optimum lies at a third of that sum and the flicker optimum at the whole of it "
+        "(equations (18) and (20) of section 4.2 of \"Low-Noise Monolithic Amplifier Design: Bipolar versus "
+        "CMOS\"), and the specification holds Cin within 27.5 to 82.5 pF. "
         "The stage current of 5 mA is set by the load, so a wider array runs each unit at a lower current density.",
         "",
         "The sweep types out the array for each count with ``circuit/gen_input.py --units N`` and runs the model "
         "bench on the schematics at the typical corner. Each point is the whole chain's band noise from its own "
         ".noise run. The line is the model of the 64-unit run, which spreads the same current over other counts "
         "with the unit's figures at other current densities. "
+        f"On the schematics Cf is {reference_figures['cf_pf']:.2f} pF, Cw is only the "
+        f"{reference_figures['cw_pf']:.2f} pF wire estimate and the resistor with its switch adds "
+        f"{reference_figures['c_resistor_pf']:.2f} pF, so the thermal optimum is at "
+        f"{reference_figures['thermal_optimum_pf']:.1f} pF and the flicker optimum at "
+        f"{reference_figures['flicker_optimum_pf']:.1f} pF. "
         f"The model's minimum lies at {optimum['units']:.1f} units ({optimum['cin_pf']:.1f} pF, "
         f"{optimum['noise_uv']:.3f} uVrms), and the lowest chain point is at {best_chain['units']} units "
         f"({best_chain['chain_uv']:.3f} uVrms). " + standing(reference, best_chain),
@@ -288,8 +296,8 @@ def document(points, optimum, reference, run_text, image):
         "Points",
         "------",
         "",
-        "Band noise is referred to the antenna EMF and integrated from 150 kHz to 1.7 MHz. Cin is the units' gate "
-        "capacitance at the operating point, from the model. The own-run model is built from the block runs at that "
+        "Band noise is referred to the antenna EMF and integrated from 150 kHz to 1.7 MHz. Cin is N times the "
+        "unit's Cgg from the unit run at that count. The own-run model is built from the block runs at that "
         "count, and the 64-unit curve is the line of the plot read at that count. The optimum is where the "
         "own-run model puts its least band noise.",
         "",
@@ -330,7 +338,7 @@ def document(points, optimum, reference, run_text, image):
 def main():
     parser = argparse.ArgumentParser(description="Runs the model bench on the schematic at several input unit counts.")
     parser.add_argument("--units", type=int, nargs="+", default=UNITS)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--build", default="build/width")
     parser.add_argument("--png", default="doc/width.png")
@@ -400,7 +408,7 @@ def main():
     png.parent.mkdir(parents=True, exist_ok=True)
     plot(points, curve, optimum, png, stamp)
     image = pathlib.Path(os.path.relpath(png, rst.parent)).as_posix()
-    rst.write_text(document(points, optimum, reference, run_text, image))
+    rst.write_text(document(points, optimum, reference, reference_figures, run_text, image))
     progress(f"wrote {options.png} ({png.stat().st_size / 1e3:.0f} kB) and {options.rst}")
 
     # summarise the sweep
