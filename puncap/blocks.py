@@ -300,7 +300,7 @@ def read_stage(folder):
     follower = block_plots(folder, "follower", RUNS["follower"])
     for plot in follower:
         frequency_of(plot, "follower", grid)
-    follower_gain = vector(follower[0], "follower", "v(out)")
+    follower_held = vector(follower[0], "follower", "v(out)")
     follower_noise = grouped_power(follower[1], "follower")
 
     bias = block_plots(folder, "bias", RUNS["bias"])
@@ -308,7 +308,9 @@ def read_stage(folder):
         raise BlockRunError("bias", "its operating point fell into the zero-current state")
     for plot in bias[1:]:
         frequency_of(plot, "bias", grid)
+    # The follower's gain comes from here, because its source line moves with the output (0.009 dB of loss at tt).
     y_so = into(bias[1], "bias", "vso")
+    follower_gain = vector(bias[1], "bias", "v(out)")
     y_ncg = 1 / vector(bias[2], "bias", "v(ncg)")
     bias_so = grouped_power(bias[3], "bias")
     bias_out = grouped_power(bias[4], "bias")
@@ -339,6 +341,7 @@ def read_stage(folder):
         "resistor_fit_db": resistor_misfit,
         "resistor_noise_ratio": resistor_noise_ratio,
         "load_gout_us": float(y_load.real[0]) * 1e6,
+        "follower_line_held_loss_db": float(-20 * np.log10(np.abs(np.interp(SPOT, grid, np.abs(follower_held))))),
     })
     return stage, sweep, check
 

@@ -35,9 +35,9 @@ if ibias_ua < 1
 end
 write bias.raw ibias_ua v(pload) v(pcasc) v(pfol) v(ncg)
 
-* admittance at so with the lines free
+* admittance at so and the follower's gain, with the lines free
 ac dec 20 100k 10meg
-write bias.raw i(vso)
+write bias.raw i(vso) v(out)
 
 * the cascode gate line's impedance, without the cascodes' gates
 alter vso ac = 0
