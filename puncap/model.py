@@ -241,8 +241,9 @@ def fit_resistor(low_frequency, low, frequency, transfer, top=2e6):
     total = float(np.imag(low.sum())) / omega_low
     gate_end = float(np.imag(low[0, 0] + low[0, 1])) / omega_low
     fb_end = float(np.imag(low[1, 1] + low[1, 0])) / omega_low
-    if total <= 0:
-        raise ModelError(f"the resistor block shows {total * 1e15:.3g} fF to the substrate")
+    if min(gate_end, fb_end) <= 0:
+        raise ModelError(f"the resistor block shows {gate_end * 1e15:.3g} and {fb_end * 1e15:.3g} fF "
+                         f"from its ends to the substrate")
 
     frequency = np.asarray(frequency, dtype=float)
     inside = frequency <= top
@@ -256,7 +257,11 @@ def fit_resistor(low_frequency, low, frequency, transfer, top=2e6):
         difference = np.log(y12 / measured)
         return np.concatenate([difference.real, difference.imag])
 
-    result = least_squares(misfit, [np.log(total)], method="lm")
+    # The switch cannot take a negative capacitance, so the line may hold at most twice the smaller end.
+    # A line that is not uniform (a shorted unit, say) then shows as a larger misfit instead.
+    ceiling = np.log(2 * min(gate_end, fb_end))
+    start = min(np.log(total), ceiling - 1e-9)
+    result = least_squares(misfit, [start], bounds=([-np.inf], [ceiling]), method="trf", xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise ModelError(f"the resistor's line fit did not converge: {result.message}")
     c_line = float(np.exp(result.x[0]))

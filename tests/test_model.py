@@ -431,6 +431,31 @@ def test_resistor_fit_recovers_the_line_and_the_switch():
     assert misfit < 1e-4
 
 
+def test_resistor_fit_of_a_shorted_line_keeps_the_switch_positive():
+    """Eight of ten units shorted, as in the planted fault: their capacitance all sits at one node."""
+    r_unit, c_unit = 0.536e6, 18.5e-15
+
+    def chain(omega):
+        shunt = 1j * omega * c_unit / 2
+        unit = np.array([[1 + r_unit * shunt, r_unit], [shunt * (2 + r_unit * shunt), 1 + r_unit * shunt]])
+        shorted = np.array([[1, 0], [8j * omega * c_unit, 1]])
+        return unit @ shorted @ unit
+
+    def admittances(omega):
+        a, b, _, d = chain(omega).ravel()
+        return d / b, -1 / b
+
+    low_frequency = 1e3
+    y11, y12 = admittances(2 * np.pi * low_frequency)
+    low = np.array([[y11, y12], [y12, y11]])
+    transfer = np.array([admittances(2 * np.pi * at)[1] for at in FREQUENCY])
+    fitted, misfit = fit_resistor(low_frequency, low, FREQUENCY, transfer)
+    assert fitted.r == pytest.approx(2 * r_unit, rel=1e-5)
+    assert fitted.c_gate_end >= 0 and fitted.c_fb_end >= 0
+    assert fitted.c_line <= 10 * c_unit * (1 + 1e-6)
+    assert misfit > 0.3
+
+
 # drain noise fit
 
 def test_fit_recovers_gamma_and_flicker():
