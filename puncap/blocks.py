@@ -2,12 +2,11 @@
 
 import pathlib
 import re
-from dataclasses import replace
 
 import numpy as np
 
 from puncap import contrib
-from puncap.model import (BOLTZMANN, Cascode, ModelError, Stage, Unit, UnitSweep, Wiring, fit_drain_noise,
+from puncap.model import (Cascode, ModelError, Stage, Unit, UnitSweep, Wiring, fit_drain_noise,
                           fit_resistor)
 from puncap.rawfile import RawFileError, read_plots
 
@@ -237,23 +236,17 @@ def read_capacitor(folder, grid):
     return c_feedback, c_top - c_feedback, c_bottom - c_feedback
 
 
-def read_resistor(folder, grid, temperature):
-    """The resistor line and its switch, and the block's own noise into the gate against 4kT Re(y11)."""
+def read_resistor(folder, grid):
+    """The resistor line and its switch, the fit's misfit, and the block's own noise current into the gate."""
     gate_run, fb_run, gate_low, fb_low, spectrum = block_plots(folder, "feedback", RUNS["feedback"])
-    frequency_of(gate_run, "feedback", grid)
-    frequency_of(fb_run, "feedback", grid)
+    for plot in (gate_run, fb_run, spectrum):
+        frequency_of(plot, "feedback", grid)
     low_frequency = float(frequency_of(gate_low, "feedback")[0])
     low = np.array([[into(gate_low, "feedback", "vgate")[0], into(fb_low, "feedback", "vgate")[0]],
                     [into(gate_low, "feedback", "vfb")[0], into(fb_low, "feedback", "vfb")[0]]])
     transfer = into(fb_run, "feedback", "vgate")
     resistor, misfit = fit_resistor(low_frequency, low, grid, transfer)
-
-    # the block's own noise against the line's
-    measured = grouped_power(spectrum, "feedback")["resistor"]
-    into_gate, _, _ = resistor.noise(2 * np.pi * grid, temperature)
-    band = (grid >= 150e3) & (grid <= 1.7e6)
-    ratio = float(np.sqrt(np.mean(measured[band] / into_gate[band])))
-    return resistor, misfit, ratio
+    return resistor, misfit, grouped_power(spectrum, "feedback")["resistor"]
 
 
 def read_wiring(params, c_top=0.0, c_bottom=0.0):
@@ -289,7 +282,7 @@ def read_stage(folder):
     grid = frequency_of(load[0], "load")
     cascode = read_cascode(folder, cascodes_count, grid)
     c_feedback, c_top, c_bottom = read_capacitor(folder, grid)
-    resistor, resistor_misfit, resistor_noise_ratio = read_resistor(folder, grid, temperature)
+    resistor, resistor_misfit, resistor_noise = read_resistor(folder, grid)
     wiring = read_wiring(params, c_top, c_bottom)
 
     # load, follower and bias lines
@@ -335,47 +328,26 @@ def read_stage(folder):
         noise_out={"follower": follower_noise["follower"], "source": follower_noise["source"],
                    "output_load": follower_noise["output_load"], "bias_follower": bias_out["bias"]},
     )
-    check = read_core_check(folder, stage, temperature)
-    check.update({
+    measured = {
         "unit_fit_db": float(max(misfits)),
         "resistor_fit_db": resistor_misfit,
-        "resistor_noise_ratio": resistor_noise_ratio,
-        "load_gout_us": float(y_load.real[0]) * 1e6,
-        "follower_line_held_loss_db": float(-20 * np.log10(np.abs(np.interp(SPOT, grid, np.abs(follower_held))))),
-    })
-    return stage, sweep, check
+        "resistor_noise": resistor_noise,
+        "load_admittance": y_load,
+        "follower_line_held": follower_held,
+        "core": read_core(folder, grid),
+    }
+    return stage, sweep, measured
 
 
-def read_core_check(folder, stage, temperature):
-    """The drawn core's own runs beside the model's sum of its parts, for bookkeeping only."""
+def read_core(folder, grid):
+    """The drawn core's own runs with gate, so, fb and ncg held, which the model never uses but to check its sums."""
     gate_run, so_run, spectrum = block_plots(folder, "input", RUNS["input"])
     for plot in (gate_run, so_run, spectrum):
-        frequency_of(plot, "input", stage.frequency)
-    at = np.argmin(np.abs(stage.frequency - SPOT))
-    omega = 2 * np.pi * stage.frequency[at]
-
-    core_gate = into(gate_run, "input", "vgate")[at].imag / omega
-    core_gm = abs(into(gate_run, "input", "vso")[0])
-    core_drain_gain = float(np.real(vector(gate_run, "input", "v(xinput.dn)")[0]))
-    core_gout = float(into(so_run, "input", "vso").real[0])
-    core_noise = grouped_power(spectrum, "input")["input_core"]
-
-    # the core's deck holds ncg
-    stage = replace(stage, y_ncg=None)
-    wiring = stage.wiring
-    drawn = wiring.gate + wiring.gate_drain + wiring.gate_feedback
-    miller = -(1j * stage.omega * stage.c_miller * stage.drain_gain())[at].imag / omega
-    unit = stage.unit
-    units_noise = np.abs(stage.cascode_transfer()) ** 2 * stage.units * unit.noise.density(stage.frequency, unit.gm,
-                                                                                          temperature)
+        frequency_of(plot, "input", grid)
     return {
-        "core_gate_pf": core_gate * 1e12,
-        "model_core_gate_pf": (stage.c_in + drawn + stage.c_feedback + miller) * 1e12,
-        "core_drain_gain": core_drain_gain,
-        "model_drain_gain": float(np.real(stage.drain_gain()[0])),
-        "core_gm_ms": core_gm * 1e3,
-        "model_gm_ms": float(np.abs(stage.gm()[0])) * 1e3,
-        "core_gout_us": core_gout * 1e6,
-        "model_gout_us": float(stage.y_out().real[0]) * 1e6,
-        "core_input_ratio": float(np.sqrt(np.mean(core_noise / units_noise))),
+        "y_gate": into(gate_run, "input", "vgate"),
+        "gm": into(gate_run, "input", "vso"),
+        "drain_gain": vector(gate_run, "input", "v(xinput.dn)"),
+        "y_out": into(so_run, "input", "vso"),
+        "units_noise": grouped_power(spectrum, "input")["input_core"],
     }

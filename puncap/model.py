@@ -548,6 +548,29 @@ class Stage:
     def band_noise(self, f_lo=150e3, f_hi=1.7e6, names=None):
         return noise.band_noise(self.frequency, self.density(names), f_lo, f_hi)
 
+    # the drawn core alone, for bookkeeping
+
+    def core(self):
+        """What the drawn core's own deck should read with its gate, so, fb and ncg held.
+
+        Returns the gate's admittance (the units with their Miller part, the drawn wiring and Cf), the
+        current into so per gate volt, dn per gate volt, so's admittance, and the units' noise current
+        into so in A^2/Hz.
+        """
+        held = replace(self, y_ncg=None)
+        wiring = self.wiring
+        drawn = wiring.gate + wiring.gate_drain + wiring.gate_feedback
+        miller = -held.c_miller * held.drain_gain()
+        y_gate = 1j * self.omega * (self.c_in + drawn + self.c_feedback + miller)
+        units_noise = self.units * self.unit.noise.density(self.frequency, self.unit.gm, self.temperature)
+        return {
+            "y_gate": y_gate,
+            "gm": held.gm(),
+            "drain_gain": held.drain_gain(),
+            "y_out": held.y_out(),
+            "units_noise": np.abs(held.cascode_transfer()) ** 2 * units_noise,
+        }
+
     # input width
 
     def with_units(self, units, sweep):

@@ -34,9 +34,17 @@ OPERATING_POINT = {
 }
 BLOCK_DECKS = ["unit", "cascode", "capacitor", "feedback", "load", "follower", "bias", "input"]
 
-# the core's nets as the model sees them
+# where each of the core's capacitors goes in the model, by the nets it joins once vss and ncg are ground
+# and fb is so, which puncap joins
 GROUND_NETS = {"vss", "ncg", "0", "gnd"}
-FEEDBACK_NETS = {"so", "fb"}
+WIRING_PLACES = {
+    frozenset({"gate"}): "cx_gate",
+    frozenset({"gate", "dn"}): "cx_gate_drain",
+    frozenset({"gate", "so"}): "cx_gate_feedback",
+    frozenset({"dn"}): "cx_drain",
+    frozenset({"dn", "so"}): "cx_drain_so",
+    frozenset({"so"}): "cx_so",
+}
 
 
 class BenchError(RuntimeError):
@@ -120,13 +128,13 @@ def core_devices(netlist, drain, gate):
 
 def core_capacitors(netlist):
     """The feedback capacitor's MIM lines, and the core's other capacitors summed by what they join in the model."""
-    mim, wiring = [], {name: 0.0 for name in ("cx_gate", "cx_gate_drain", "cx_gate_feedback", "cx_drain",
-                                               "cx_drain_so", "cx_so")}
+    mim, wiring = [], {name: 0.0 for name in WIRING_PLACES.values()}
     for fields in input_cell(netlist):
         name = fields[0].lower()
         if name.startswith("x") and len(fields) > 3 and "cap_mim" in fields[3]:
             if {fields[1], fields[2]} != {"gate", "fb"}:
-                raise BenchError(f"{netlist}: MIM capacitor {fields[0]} joins {fields[1]} and {fields[2]}, not gate and fb")
+                raise BenchError(f"{netlist}: MIM capacitor {fields[0]} joins {fields[1]} and {fields[2]}, "
+                                 f"not gate and fb")
             mim.append(fields)
             continue
         if not name.startswith("c"):
@@ -137,26 +145,11 @@ def core_capacitors(netlist):
             value = blocks.spice_number(fields[3])
         except ValueError as error:
             raise BenchError(f"{netlist}: capacitor {fields[0]}: {error}") from None
-        ends = {fields[1], fields[2]}
-        grounded = ends & GROUND_NETS
-        others = ends - GROUND_NETS
-        if not others:
+        ends = [{"fb": "so"}.get(net, net) for net in fields[1:3]]
+        if ends[0] == ends[1] or all(net in GROUND_NETS for net in ends):
             continue
-        if others == {"gate"}:
-            key = "cx_gate"
-        elif others == {"gate", "dn"}:
-            key = "cx_gate_drain"
-        elif "gate" in others and len(others - {"gate"} - FEEDBACK_NETS) == 0 and not grounded:
-            key = "cx_gate_feedback"
-        elif others == {"dn"}:
-            key = "cx_drain"
-        elif "dn" in others and len(others - {"dn"} - FEEDBACK_NETS) == 0 and not grounded:
-            key = "cx_drain_so"
-        elif others <= FEEDBACK_NETS and grounded:
-            key = "cx_so"
-        elif others == FEEDBACK_NETS:
-            continue
-        else:
+        key = WIRING_PLACES.get(frozenset(net for net in ends if net not in GROUND_NETS))
+        if key is None:
             raise BenchError(f"{netlist}: capacitor {fields[0]} joins {fields[1]} and {fields[2]}, "
                              f"which the model has no place for")
         wiring[key] += value
@@ -222,6 +215,31 @@ def term_figures(stage):
         figures[f"term_{name}_uv"] = stage.band_noise(*BAND, names=[name]) * 1e6
         figures[f"term_{name}_1mhz_nv"] = stage.density_at(SPOT, names=[name]) * 1e9
     return figures
+
+
+def checks(stage, measured):
+    """The model's sums beside what the blocks' own runs read, none of which enters the model."""
+    at = int(np.argmin(np.abs(stage.frequency - SPOT)))
+    omega = 2 * np.pi * stage.frequency[at]
+    core, predicted = measured["core"], stage.core()
+    into_gate, _, _ = stage.resistor.noise(stage.omega, stage.temperature)
+    band = (stage.frequency >= BAND[0]) & (stage.frequency <= BAND[1])
+    return {
+        "unit_fit_db": measured["unit_fit_db"],
+        "resistor_fit_db": measured["resistor_fit_db"],
+        "resistor_noise_ratio": float(np.sqrt(np.mean(measured["resistor_noise"][band] / into_gate[band]))),
+        "load_gout_us": float(measured["load_admittance"].real[0]) * 1e6,
+        "follower_line_held_loss_db": float(-20 * np.log10(np.abs(measured["follower_line_held"][at]))),
+        "core_gate_pf": float(core["y_gate"][at].imag) / omega * 1e12,
+        "model_core_gate_pf": float(predicted["y_gate"][at].imag) / omega * 1e12,
+        "core_drain_gain": float(core["drain_gain"][0].real),
+        "model_drain_gain": float(predicted["drain_gain"][0].real),
+        "core_gm_ms": float(np.abs(core["gm"][0])) * 1e3,
+        "model_gm_ms": float(np.abs(predicted["gm"][0])) * 1e3,
+        "core_gout_us": float(core["y_out"][0].real) * 1e6,
+        "model_gout_us": float(predicted["y_out"][0].real) * 1e6,
+        "core_noise_ratio": float(np.sqrt(np.mean(core["units_noise"] / predicted["units_noise"]))),
+    }
 
 
 def figures_of(stage, sweep, check, chain):
@@ -342,14 +360,14 @@ def simulate(folder, header, netlist, temperature):
 def evaluate(folder, cgg_scale=1.0, units=None):
     """The model from the block runs in folder against the chain's runs, optionally with Cgg scaled or N changed."""
     progress("model")
-    stage, sweep, check = blocks.read_stage(folder)
+    stage, sweep, measured = blocks.read_stage(folder)
     if cgg_scale != 1.0:
         stage = stage.with_unit(cgg=stage.unit.cgg * cgg_scale)
         sweep = model.UnitSweep([dataclasses.replace(unit, cgg=unit.cgg * cgg_scale) for unit in sweep.units])
     if units is not None:
         stage = stage.with_units(units, sweep)
     chain = chain_figures(folder)
-    figures = figures_of(stage, sweep, check, chain)
+    figures = figures_of(stage, sweep, checks(stage, measured), chain)
     check_finite(figures)
     return stage, sweep, chain, figures
 
