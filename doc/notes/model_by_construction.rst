@@ -39,7 +39,7 @@ The input array's noise is v_ia² = (4kT gamma gm + K/f^af)/(N gm²), referred t
 Results
 -------
 
-`signoff sim signoff/puncap.toml model --corner C` at each corner on the extracted core, at the commit that takes the follower's gain from the bias deck:
+`signoff sim signoff/puncap.toml model --corner C` at each corner on the extracted core, at commit 9d177e5:
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Results
      - 6.788
      - 6.797
 
-The model now answers to its inputs. From the same tt run (`python3 -m puncap.model_bench --again FOLDER --cgg-scale S`), the unit's Cgg scaled by 1.2 gives 10.408 uVrms (+0.595 dB) and by 0.8 gives 9.031 uVrms (-0.637 dB). Equation (17) with the so-node terms scaled by the same noise gain predicts 10.415 and 9.030 uVrms.
+The model now answers to its inputs. From the same tt run (`python3 -m puncap.model_bench --again FOLDER --cgg-scale S`), the unit's Cgg scaled by 1.2 gives 10.408 uVrms (+0.595 dB) and by 0.8 gives 9.031 uVrms (-0.637 dB). Equation (17) with the so-node terms scaled by the same noise gain predicts 10.415 and 9.030 uVrms. The planted fault that shorts eight of the ten resistor units moves the model from 9.719 to 10.134 uVrms at tt and the chain from 9.720 to 10.139 uVrms (a scratch copy of the tree with the patch applied, the same command before and after), and the resistor's line fit then misses its transfer by 0.90 dB, against 0.19 dB without the fault.
 
 The remaining gap is smaller than any term's own error against the chain's per-device .noise (contrib bench at tt, extracted core). The table gives each group at the EMF in nV/rtHz.
 
