@@ -135,16 +135,15 @@ def network(figures, at, gate_line_held=True):
             matrix[into_node, control] -= transconductance
 
     gate, drain, so, line = 0, 1, 2, (None if gate_line_held else 3)
-    wire = figures
-    branch(gate, None, jw * (figures["c_antenna_f"] + figures["c_cable_f"] + wire["wire_gate_f"]
-                             + wire["wire_gate_estimate_f"] + n * figures["unit_cgs_f"]))
-    branch(gate, drain, jw * (n * figures["unit_cgd_f"] + wire["wire_gate_drain_f"]))
-    branch(gate, so, jw * (figures["c_feedback_f"] + wire["wire_gate_feedback_f"]) + 1 / figures["resistor_ohm"])
+    branch(gate, None, jw * (figures["c_antenna_f"] + figures["c_cable_f"] + figures["wire_gate_f"]
+                             + figures["wire_gate_estimate_f"] + n * figures["unit_cgs_f"]))
+    branch(gate, drain, jw * (n * figures["unit_cgd_f"] + figures["wire_gate_drain_f"]))
+    branch(gate, so, jw * (figures["c_feedback_f"] + figures["wire_gate_feedback_f"]) + 1 / figures["resistor_ohm"])
 
     # input units
     source(drain, None, gate, n * figures["unit_gm_s"])
-    branch(drain, None, n * figures["unit_gds_s"] + jw * (n * figures["unit_cdb_f"] + wire["wire_drain_f"]))
-    branch(drain, so, jw * wire["wire_drain_so_f"])
+    branch(drain, None, n * figures["unit_gds_s"] + jw * (n * figures["unit_cdb_f"] + figures["wire_drain_f"]))
+    branch(drain, so, jw * figures["wire_drain_so_f"])
 
     # cascodes: gm from the gate line, gmb and gds, and their capacitances
     gm, gmb, gds = figures["cascode_gm_s"], figures["cascode_gmb_s"], figures["cascode_gds_s"]
@@ -159,7 +158,7 @@ def network(figures, at, gate_line_held=True):
     if line is not None:
         branch(line, None, figures["gate_line_s"] + jw * figures["gate_line_f"])
 
-    branch(so, None, figures["so_load_s"] + jw * (figures["so_load_f"] + wire["wire_so_f"]))
+    branch(so, None, figures["so_load_s"] + jw * (figures["so_load_f"] + figures["wire_so_f"]))
     return matrix
 
 
@@ -281,7 +280,7 @@ def test_cgg_moves_the_noise_as_equation_17_says(figures, scale):
     c_in = 64 * 0.8e-12
     expected_db = 20 * math.log10((rest + scale * c_in) / (rest + c_in))
     moved_db = 20 * math.log10(scaled.band_noise(F_LO, F_HI, INPUT) / stage.band_noise(F_LO, F_HI, INPUT))
-    assert moved_db == pytest.approx(expected_db, abs=2e-3)
+    assert moved_db == pytest.approx(expected_db, abs=1e-4)
     assert abs(expected_db) > 0.5
 
 
@@ -318,7 +317,7 @@ def test_thermal_optimum_is_a_third_of_the_rest(figures, reverse):
     units, _ = optimum_units(stage, sweep, F_LO, F_HI, names=THERMAL)
     c_in = units * figures["unit_cgs_f"] + units * figures["unit_cgd_f"]
     rest = (15 + 60 + 7.5 + 2.0 + 0.6 + 0.002 + 0.5) * 1e-12
-    assert c_in == pytest.approx(rest / 3, rel=2e-3)
+    assert c_in == pytest.approx(rest / 3, rel=1e-4)
     assert stage.thermal_optimum == pytest.approx(rest / 3, rel=1e-12)
 
 
@@ -328,7 +327,7 @@ def test_flicker_optimum_is_the_rest(figures, reverse):
     units, _ = optimum_units(stage, sweep, F_LO, F_HI, names=FLICKER)
     c_in = units * (figures["unit_cgs_f"] + figures["unit_cgd_f"])
     rest = (15 + 60 + 7.5 + 2.0 + 0.6 + 0.002 + 0.5) * 1e-12
-    assert c_in == pytest.approx(rest, rel=2e-3)
+    assert c_in == pytest.approx(rest, rel=1e-4)
 
 
 def test_width_curve_in_either_order(figures):
@@ -388,7 +387,7 @@ def ladder(r, c, sections, omega):
     shunt = 1j * omega * c_piece / 2
     piece = np.array([[1 + r_piece * shunt, r_piece], [shunt * (2 + r_piece * shunt), 1 + r_piece * shunt]])
     chain = np.linalg.matrix_power(piece, sections)
-    a, b, _, d = chain.ravel()
+    _, b, _, d = chain.ravel()
     return d / b, -1 / b
 
 
@@ -442,7 +441,7 @@ def test_resistor_fit_of_a_shorted_line_keeps_the_switch_positive():
         return unit @ shorted @ unit
 
     def admittances(omega):
-        a, b, _, d = chain(omega).ravel()
+        _, b, _, d = chain(omega).ravel()
         return d / b, -1 / b
 
     low_frequency = 1e3
