@@ -34,7 +34,7 @@ The model now evaluates equation (17) of section 4.2 of "Low-Noise Monolithic Am
    * - Noise of the follower, its source and the output load
      - follower deck
 
-The input array's noise is v_ia² = (4kT gamma gm + K/f^af)/(N gm²), referred to the EMF by (Ca + Cp + Cf + Cin + Cw)/Ca with Cin = N Cgg. The other sources are referred by solving the node equations of the gate node, the units' drain node dn and so, with the Miller part of Cgd through the drain node's gain, the cascodes' finite gm and gds and their gate on its own line, and the resistor as a uniform RC line whose noise is 4kT Re(Y), which is 4kT/R at low frequency. A negative wiring capacitance is an error. The drawn core's own runs stay in the bench as a bookkeeping check only (the check_core and check_model figures), and every figure of the model is built without them.
+The input array's noise is v_ia² = (4kT gamma gm + K/f^af)/(N gm²), referred to the EMF by (Ca + Cp + Cf + Cin + Cw)/Ca with Cin = N Cgg, where the resistor's and its bypass switch's 0.07 to 0.12 pF on the gate node are counted with Cw. The other sources are referred by solving the node equations of the gate node, the units' drain node dn and so, with the Miller part of Cgd through the drain node's gain, the cascodes' finite gm and gds and their gate on its own line, and the resistor as a uniform RC line whose noise is 4kT Re(Y), which is 4kT/R at low frequency. A negative wiring capacitance is an error. The drawn core's own runs stay in the bench as a bookkeeping check only (the check_core and check_model figures), and every figure of the model is built without them.
 
 Results
 -------
