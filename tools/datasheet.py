@@ -41,9 +41,10 @@ MODEL_FIGURES = [
     ("Gain at 1 MHz, transistors", "dB", "sim_gain_db"),
     ("Drain noise factor gamma of an input unit", "", "gamma"),
     ("Flicker corner of an input unit", "kHz", "flicker_corner_khz"),
-    ("Cin, input units' gate capacitance", "pF", "cin_pf"),
-    ("Cin at the thermal optimum, (Ca + Cp + Cf)/3", "pF", "thermal_optimum_pf"),
-    ("Cin at the flicker optimum, Ca + Cp + Cf", "pF", "flicker_optimum_pf"),
+    ("Cin = N Cgg, the input units' gate capacitance", "pF", "cin_pf"),
+    ("Cw, wiring on the gate node", "pF", "cw_pf"),
+    ("Cin at the thermal optimum, (Ca + Cp + Cf + Cw)/3 with the resistor's part", "pF", "thermal_optimum_pf"),
+    ("Cin at the flicker optimum, Ca + Cp + Cf + Cw with the resistor's part", "pF", "flicker_optimum_pf"),
     ("Cin of least band noise", "pF", "optimum_cin_pf"),
 ]
 MODEL_CURVES = ["frequency", "model_density"]
