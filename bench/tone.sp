@@ -3,9 +3,10 @@
 .include circuit/puncap.sp
 
 * supply ramp and antenna
-* The 1 MHz tone of 0.15 Vpp starts at 50 us, once the chain has settled, and is analysed from 60 us to 70 us.
+* The 1 MHz tone starts at 50 us, once the chain has settled, and is analysed from 60 us to 70 us. Its
+* amplitude is set in the control section from the gain at this corner, so that the output is 0.3 Vpp.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vemf emf 0 dc 0 sin(0 0.075 1meg 50u)
+vemf emf 0 dc 0 ac 1 sin(0 0.075 1meg 50u)
 ca emf in 15p
 cp in 0 60p
 
@@ -32,9 +33,23 @@ set filetype=ascii
 op
 let so_op = v(xdut.loop)
 let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
-if ibias_ua < 1
+print ibias_ua
+let bias_ok = ibias_ua ge 1
+if bias_ok = 0
   echo "error: the operating point fell into the zero-current state of the bias"
 end
+
+* size the EMF for 0.3 Vpp at the output
+ac lin 1 1meg 1meg
+let gain_ac = mag(v(out))
+let emf_peak = 0.15 / gain_ac
+let emf_peak_mv = emf_peak * 1e3
+print emf_peak_mv
+let emf_ok = (emf_peak gt 0.03) & (emf_peak lt 0.15)
+if emf_ok = 0
+  echo "error: the small-signal gain at 1 MHz gives an EMF outside 30 to 150 mV peak"
+end
+alter @vemf[sin] = [ 0 $&emf_peak 1meg 50u ]
 
 * power-up, then the tone
 save v(emf) v(out) v(xdut.loop)
@@ -46,7 +61,8 @@ save @m.xdut.xcore.xfollower.xfol1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xco
 save @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xfollower.xsrc1.msky130_fd_pr__pfet_01v8[vdsat]
 * The step stays at 4 ns from power-up. With a 50 ns step while settling, so drifted 5.4 mV from 40 to 50 us
 * at tt against 0.3 mV at 4 ns, an integration error that the 5 MOhm input node keeps for hundreds of us.
-tran 4n 70u
+option reltol=1e-5
+tran 4n 70u 0 4n
 
 * settled before the tone
 meas tran so_40u find v(xdut.loop) at=40u
@@ -78,11 +94,18 @@ let headroom_min_mv = min(min(min(headroom_input_mv, headroom_cascode_mv), min(h
 print headroom_input_mv headroom_cascode_mv headroom_load_mv headroom_load_cascode_mv headroom_follower_mv headroom_source_mv
 print headroom_min_mv
 
+* output swing over the analysis window
+meas tran out_swing pp v(out) from=60u to=70u
+let out_pp_v = out_swing
+print out_pp_v
+
 * hand the window to the harmonic extractor only from a settled chain
-if (drift_mv < 1) & (offset_mv < 2)
-  write tone.raw v(emf) v(out)
-else
+let settled = (drift_mv lt 1) & (offset_mv lt 2)
+if settled = 0
   echo "error: the stage output has not settled before the tone"
+end
+if op1.bias_ok & ac1.emf_ok & settled
+  write tone.raw v(emf) v(out)
 end
 .endc
 .end

@@ -58,6 +58,7 @@ def tone_figures(options):
     figures = {}
     if options.ref is not None:
         figures["gain_db"] = tone.gain_db(time, out, plot[options.ref], options.f0, t0, t1)
+    figures["hd2_dbc"] = tone.hd2_dbc(time, out, options.f0, t0, t1)
     figures["hd3_dbc"] = tone.hd3_dbc(time, out, options.f0, t0, t1)
     return figures
 
@@ -108,7 +109,7 @@ def parse_arguments(arguments):
     parser_ac.set_defaults(compute=ac_figures)
 
     # tone
-    parser_tone = kinds.add_parser("tone", help="tone gain and third harmonic")
+    parser_tone = kinds.add_parser("tone", help="tone gain, second and third harmonic")
     parser_tone.add_argument("--raw", required=True, help="raw file holding a transient plot")
     parser_tone.add_argument("--out", required=True, metavar="VECTOR")
     parser_tone.add_argument("--ref", metavar="VECTOR", help="EMF vector, needed for gain_db")

@@ -68,11 +68,23 @@ def gain_db(time, out, emf, f0, t0, t1):
     return float(20 * np.log10(a1_out / a1_emf))
 
 
+def harmonic_dbc(time, out, f0, t0, t1, harmonic):
+    """A harmonic of the output relative to its fundamental, in dBc."""
+    if harmonic < 2:
+        raise ToneError(f"harmonic {harmonic} must be 2 or above")
+    amplitudes = harmonic_amplitudes(time, out, f0, t0, t1, harmonics=harmonic)
+    if amplitudes[0] == 0:
+        raise ToneError(f"output has no component at {f0:g} Hz")
+    if amplitudes[-1] == 0:
+        raise ToneError(f"output has no component at {harmonic * f0:g} Hz")
+    return float(20 * np.log10(amplitudes[-1] / amplitudes[0]))
+
+
+def hd2_dbc(time, out, f0, t0, t1):
+    """Second harmonic of the output relative to its fundamental, in dBc."""
+    return harmonic_dbc(time, out, f0, t0, t1, 2)
+
+
 def hd3_dbc(time, out, f0, t0, t1):
     """Third harmonic of the output relative to its fundamental, in dBc."""
-    a1, _, a3 = harmonic_amplitudes(time, out, f0, t0, t1)
-    if a1 == 0:
-        raise ToneError(f"output has no component at {f0:g} Hz")
-    if a3 == 0:
-        raise ToneError(f"output has no component at {3 * f0:g} Hz")
-    return float(20 * np.log10(a3 / a1))
+    return harmonic_dbc(time, out, f0, t0, t1, 3)

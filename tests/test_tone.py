@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from puncap.tone import ToneError, gain_db, harmonic_amplitudes, hd3_dbc
+from puncap.tone import ToneError, gain_db, harmonic_amplitudes, harmonic_dbc, hd2_dbc, hd3_dbc
 
 F0 = 1e6
 PERIOD = 1 / F0
@@ -50,6 +50,27 @@ def test_hd3_of_unequal_tones(a1, a3):
     time = variable_time(12, 200)
     signal = tone(time, (3, a3, 0.4), (2, 0.3 * max(a1, a3), 0.0), (1, a1, -1.3))
     assert hd3_dbc(time, signal, F0, 0.0, time[-1]) == pytest.approx(20 * np.log10(a3 / a1), abs=0.01)
+
+
+@pytest.mark.parametrize("a2, a3", [(3e-3, 1e-4), (1e-4, 3e-3)])
+def test_hd2_and_hd3_are_not_swapped(a2, a3):
+    time = variable_time(12, 200)
+    signal = tone(time, (1, 0.15, 0.2), (2, a2, -0.6), (3, a3, 1.1), offset=0.8)
+    assert hd2_dbc(time, signal, F0, 0.0, time[-1]) == pytest.approx(20 * np.log10(a2 / 0.15), abs=0.01)
+    assert hd3_dbc(time, signal, F0, 0.0, time[-1]) == pytest.approx(20 * np.log10(a3 / 0.15), abs=0.01)
+
+
+def test_hd2_above_the_fundamental():
+    time = variable_time(12, 200)
+    signal = tone(time, (2, 0.2, 0.0), (1, 0.02, 0.5))
+    assert hd2_dbc(time, signal, F0, 0.0, time[-1]) == pytest.approx(20.0, abs=0.01)
+
+
+def test_fundamental_is_no_harmonic():
+    time = variable_time(12, 200)
+    signal = tone(time, (1, 0.1, 0.0))
+    with pytest.raises(ToneError, match="2 or above"):
+        harmonic_dbc(time, signal, F0, 0.0, time[-1], 1)
 
 
 def test_sign_of_the_third_harmonic():
@@ -138,18 +159,33 @@ def test_command_line_tone(run_post):
                                              "--ref", "v(emf)", "--f0", "1e6", "--window", "0", "5e-6")
     assert code == 0, stderr
     assert stderr == ""
-    assert list(figures) == ["gain_db", "hd3_dbc"]
+    assert list(figures) == ["gain_db", "hd2_dbc", "hd3_dbc"]
 
     expected_gain, expected_hd3 = cubic_stage_figures()
     assert figures["gain_db"] == pytest.approx(expected_gain, abs=1e-3)
+    assert figures["hd2_dbc"] < -100
     assert figures["hd3_dbc"] == pytest.approx(expected_hd3, abs=0.05)
+
+
+# command line on the second ngspice case (out = -2 emf + 0.3 emf^2 + 0.5 emf^3, emf = 0.2 V peak)
+
+def test_command_line_second_and_third_harmonic(run_post):
+    code, figures, _, stderr = run_post("tone", "--raw", "polynomial_tone.raw.txt", "--out", "v(out)",
+                                        "--ref", "v(emf)", "--f0", "1e6", "--window", "0", "5e-6")
+    assert code == 0, stderr
+    a1 = abs(-2 * 0.2 + 3 * 0.5 * 0.2**3 / 4)
+    a2 = 0.3 * 0.2**2 / 2
+    a3 = 0.5 * 0.2**3 / 4
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(a1 / 0.2), abs=1e-3)
+    assert figures["hd2_dbc"] == pytest.approx(20 * np.log10(a2 / a1), abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(20 * np.log10(a3 / a1), abs=0.05)
 
 
 def test_command_line_tone_without_reference(run_post):
     code, figures, _, stderr = run_post("tone", "--raw", "cubic_tone.raw.txt", "--out", "v(out)",
                                         "--f0", "1e6", "--window", "0", "5e-6")
     assert code == 0, stderr
-    assert list(figures) == ["hd3_dbc"]
+    assert list(figures) == ["hd2_dbc", "hd3_dbc"]
 
 
 def test_command_line_short_window(run_post):

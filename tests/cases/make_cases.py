@@ -51,6 +51,20 @@ write cubic_tone.raw v(out) v(emf)
 .endc
 .end
 """,
+    # The quadratic and cubic terms give a second and a third harmonic of different levels.
+    "polynomial_tone": f"""Polynomial inverting stage, {GENERATED}
+vemf emf 0 sin(0 0.2 1meg)
+bout out 0 v = -2*v(emf) + 0.3*v(emf)*v(emf) + 0.5*v(emf)*v(emf)*v(emf)
+rload out 0 1k
+.option reltol=1e-7 vntol=1e-12
+.control
+set num_threads=1
+set filetype=ascii
+tran 50n 5u 0 50n
+write polynomial_tone.raw v(out) v(emf)
+.endc
+.end
+""",
     "two_plots": f"""RC with two plots, {GENERATED}
 vemf emf 0 dc 0 ac 1
 r1 emf out 10k
@@ -69,8 +83,9 @@ write two_plots.raw v(out)
 }
 
 
-def run_decks(folder):
-    for name, deck in DECKS.items():
+def run_decks(folder, names):
+    for name in names:
+        deck = DECKS[name]
         print(f"make_cases: running {name}")
         (folder / f"{name}.sp").write_text(deck)
         subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True,
@@ -101,13 +116,20 @@ def make_faults():
     (HERE / "rc_noise_garbled.raw.txt").write_text("".join(lines))
 
 
-def main():
+def main(arguments):
+    # Remake only the named decks when names are given, so the other cases stay as committed.
+    names = arguments or list(DECKS)
+    unknown = [name for name in names if name not in DECKS]
+    if unknown:
+        print(f"make_cases: no deck named {', '.join(unknown)}", file=sys.stderr)
+        return 1
     with tempfile.TemporaryDirectory(prefix="puncap_cases_") as folder:
-        run_decks(pathlib.Path(folder))
-    make_faults()
+        run_decks(pathlib.Path(folder), names)
+    if not arguments:
+        make_faults()
     print("make_cases: done")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
