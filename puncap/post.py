@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from puncap import contrib, loop, noise, response, tone
+from puncap import contrib, loop, noise, response, supply, tone
 from puncap.rawfile import read_plot
 
 NOISE_PLOT = "Noise Spectral Density Curves"
@@ -63,6 +63,22 @@ def tone_figures(options):
     return figures
 
 
+def psrr_figures(options):
+    supply_run = read_plot(raw_path(options.supply_raw), AC_PLOT)
+    emf_run = read_plot(raw_path(options.emf_raw), AC_PLOT)
+    frequency = supply_run["frequency"].real
+    if not np.array_equal(frequency, emf_run["frequency"].real):
+        raise ValueError("the supply and EMF runs have different frequency points")
+    supply_source = supply_run[options.supply]
+    emf_source = emf_run[options.emf]
+    if (supply_source == 0).any() or (emf_source == 0).any():
+        raise ValueError("a source vector is zero at some frequency")
+    supply_transfer = supply_run[options.out] / supply_source
+    emf_transfer = emf_run[options.out] / emf_source
+    f_lo, f_hi = options.band
+    return supply.rejection_figures(frequency, supply_transfer, emf_transfer, options.at, f_lo, f_hi)
+
+
 def loop_figures(options):
     forward_run = read_plot(raw_path(options.voltage_raw), AC_PLOT)
     current_run = read_plot(raw_path(options.current_raw), AC_PLOT)
@@ -116,6 +132,17 @@ def parse_arguments(arguments):
     parser_tone.add_argument("--f0", type=float, required=True, metavar="HZ")
     parser_tone.add_argument("--window", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     parser_tone.set_defaults(compute=tone_figures)
+
+    # supply rejection
+    parser_psrr = kinds.add_parser("psrr", help="supply-to-output gain, and the same referred to the EMF")
+    parser_psrr.add_argument("--supply-raw", required=True, help="AC plot of the run driven from the supply")
+    parser_psrr.add_argument("--emf-raw", required=True, help="AC plot of the run driven from the EMF")
+    parser_psrr.add_argument("--out", required=True, metavar="VECTOR")
+    parser_psrr.add_argument("--supply", required=True, metavar="VECTOR", help="supply vector, run 1")
+    parser_psrr.add_argument("--emf", required=True, metavar="VECTOR", help="EMF vector, run 2")
+    parser_psrr.add_argument("--at", type=float, nargs="+", required=True, metavar="HZ")
+    parser_psrr.add_argument("--band", type=float, nargs=2, required=True, metavar=("F_LO", "F_HI"))
+    parser_psrr.set_defaults(compute=psrr_figures)
 
     # loop
     parser_loop = kinds.add_parser("loop", help="phase margin and unity-gain frequency by double injection")

@@ -65,6 +65,35 @@ write polynomial_tone.raw v(out) v(emf)
 .endc
 .end
 """,
+    # One RC network driven from its supply, then from its EMF, for the supply rejection figures.
+    "supply_rc_vdd": f"""RC network from the supply, {GENERATED}
+vdd vdd 0 dc 1.8 ac 1
+vemf emf 0 dc 0 ac 0
+r1 vdd out 10k
+r2 out 0 1k
+c1 emf out 1n
+.control
+set num_threads=1
+set filetype=ascii
+ac dec 20 100k 2meg
+write supply_rc_vdd.raw v(out) v(vdd)
+.endc
+.end
+""",
+    "supply_rc_emf": f"""RC network from the EMF, {GENERATED}
+vdd vdd 0 dc 1.8 ac 0
+vemf emf 0 dc 0 ac 0.5
+r1 vdd out 10k
+r2 out 0 1k
+c1 emf out 1n
+.control
+set num_threads=1
+set filetype=ascii
+ac dec 20 100k 2meg
+write supply_rc_emf.raw v(out) v(emf)
+.endc
+.end
+""",
     "two_plots": f"""RC with two plots, {GENERATED}
 vemf emf 0 dc 0 ac 1
 r1 emf out 10k
