@@ -4,16 +4,22 @@
 
 * cascode gate replica, 4 input units at 80 uA
 * Each unit runs at 20 uA (a quarter of the unit current), which sets VGS_in less about 40 mV.
-* The res_high_po shift (3.95 kOhm at tt with its contacts) adds 0.33 V, which holds the input VDS near 0.2 V (VDsat 0.08 V).
-* iref rises with temperature (constant gm), so the shift grows while the room under so shrinks at 105 C: the shift
-* splits the bottom headroom, so that the tone bench reads 82 mV or more for the input and 49 mV or more for the
-* cascode over the corners.
+* The res_high_po shift (6 and 4 squares, 4.0 kOhm at tt with their contacts) adds 0.33 V, which holds the input VDS
+* near 0.18 V at tt (VDsat 0.08 V).
 * Four units rather than one bring the replica node to 4.8 kOhm, so the 360 pF below charges within the power-on pulse.
 xrin1 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
 xrin2 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
 xrin3 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
 xrin4 rn rn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=40.6 as=40.6 pd=337.6 ps=337.6
-xrsh iref rn vss sky130_fd_pr__res_high_po w=1 l=11
+xrsh1 iref rshift vss sky130_fd_pr__res_high_po w=1 l=6
+xrsh2 rshift rn vss sky130_fd_pr__res_high_po w=1 l=4
+
+* shift limiter, lvt pfet across the upper section with its own n-well on iref
+* iref rises with temperature (constant gm), so the shift alone grows just where the room under so shrinks at 105 C,
+* and left the input cascode 63 mV at the trough at ff and 105 C against the input's 124 mV (HD2 -52 dBc).
+* The pfet carries under 0.04 uA at -40 C and 0.75 uA at tt, but 7 uA at ss and 45 of 119 uA at ff at 105 C, so the input
+* and its cascode keep 112 and 113 mV at ss, 51 and 138 mV at ff there (tone bench, extracted core).
+xshl rshift rshift iref iref sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=100 ad=580 as=580 pd=4058 ps=4058
 
 * cascode gate filter, 2 x res_high_po w=0.35 l=537 (1 MOhm)
 * iref carries the beta multiplier's noise. On the replica node alone it reached the input through its gds
