@@ -14,6 +14,8 @@ xdut vdd 0 in out puncap
 rl out 0 10k
 cl out 0 10p
 
+.options reltol=1e-5
+
 .control
 set num_threads=1
 
@@ -29,8 +31,10 @@ if ibias_ua < 1
 end
 
 * power-up from 0 V
-save v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
-tran 20n 40u
+* The run goes on to 60 us so that settle falls well inside it at every corner (36 us at the crossing ss,
+* -40 C, 1.98 V, which is the latest seen).
+save v(vdd) v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+tran 4n 60u
 let ibias = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
 let istage = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
 
@@ -44,5 +48,21 @@ let settle_error_pct = max(bias_error_pct, stage_error_pct)
 let settle_v_30u = settle_30u
 print bias_error_pct stage_error_pct settle_v_30u
 print settle_error_pct
+
+* release of the power-on pulse, the last time settle stands above half the supply
+* A pulse that never ends leaves release_us unprinted, so that its row fails, with no ngspice error that would
+* void settle_error_pct, which must still read a dead start-up. Vector arithmetic is used for the same reason,
+* because a crossing measure that finds no crossing is an error.
+let settle_high = v(xdut.xcore.settle) gt 0.5 * v(vdd)
+let settle_last_high = vecmax(time * settle_high)
+let points = length(time)
+let settle_end = v(xdut.xcore.settle)[points - 1]
+let run_end = time[points - 1]
+if (settle_last_high < run_end - 5u) & (settle_end < 0.1)
+  let release_us = settle_last_high * 1e6
+  print release_us
+else
+  echo "release_us is left out: settle has not fallen by the end of the run"
+end
 .endc
 .end

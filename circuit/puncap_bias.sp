@@ -44,7 +44,7 @@ xsource_iref7 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.
 xsource_iref8 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * ichg, a tenth of the core current (1 uA), charges the power-on pulse's timing capacitor
-* Until the core runs it is zero, so settle stays high while the bias is down.
+* Until the core runs it is zero, and the ready detector below holds the capacitor at vss until the reference sinks are saturated.
 xsource_chg ichg pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pload reference: 5 x the core current (50 uA) through a 1/100 copy of the load
@@ -70,6 +70,27 @@ xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34
 xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
 xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* bias ready detector
+* A copy of the pload reference at 5 uA: the sink runs at the reference sinks' 0.2 uA/um and the pfet at the
+* reference's current per square (w=5 l=6 at 5 uA against w=20 l=2 at 50 uA), so it leaves saturation with them
+* at every corner. l=6 rather than 5 lifts its VSG, so ready falls at 1.44 to 1.52 V of supply, 31 to 57 mV
+* above the point where the pload sinks leave saturation (1.41 to 1.46 V, the first of the three sinks to go),
+* and the replica keeps 117 mV of vds - vdsat at ss and 1.62 V (DC sweeps of this block at the five corners).
+xrep_sink rep ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* compare the replica's current with 4 of its 5 sink fingers
+xready_up ready rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* hold ichg at vss while ready is low
+* The pulse then restarts from zero once the sinks are back. Nothing drives the discharge below about 1 V, so
+* after a deep dip ichg is cleared on the way back up, while the core runs again and the replica still reads low.
+* w=4 empties the 68 pF of timing capacitor well within a 1 us supply edge.
+xhold_n hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdischarge ichg hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate-line filters
 * 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.

@@ -2,11 +2,13 @@
 
 .subckt puncap_settle vdd vss ichg settle settle_n
 
-* timing capacitor, 10 nfet gates of 900 um^2 (about 75 pF in inversion) on ichg
-* With 1 uA of ichg, settle falls 28.4 to 29.3 us after the start of a 10 us ramp over the corners. The
-* cascode gates (then 120 pF behind a replica of 19 kOhm, now 360 pF behind 4.8 kOhm) and the pcasc line need
-* that long to come within a millivolt of their references at ss and -40 C. settle falling at 20 us left so
-* drifting by 1.5 mV in 10 us.
+* timing capacitor, 9 nfet gates of 900 um^2 (about 68 pF in inversion) on ichg
+* The bias holds ichg at vss until its reference sinks are saturated, so the pulse runs from that moment. With
+* 1 uA of ichg, settle falls 19 to 22 us later, 28.2 to 29.2 us after the start of a 10 us ramp over the corners.
+* Over that time the lines and the cascode gates settle through their bypasses. The slowest is pfol at ss and
+* 105 C, whose minimum nfet bypass conducts weakly with the line at mid-supply. It is 1.4 mV from pfol_raw
+* when settle falls, which leaves the output 0.3 % low 50 us after the start of the ramp. With 8 gates it was
+* 0.7 %, and with 10 settle fell at 31.4 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
@@ -16,7 +18,6 @@ xct6 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 p
 xct7 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct8 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct9 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xct10 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * At a DC operating point ichg stands at vdd, so .op, .ac and .noise see settle low and every bypass off.
 

@@ -1,0 +1,63 @@
+* puncap slow ramp bench
+.include circuit/puncap_core.sp
+.include circuit/puncap.sp
+
+* supply ramp of 1 ms and antenna
+* The DC value gives the reference operating point at full supply; the transient starts from 0 V.
+vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+vemf emf 0 dc 0
+ca emf in 15p
+cp in 0 60p
+
+* amplifier and its load
+xdut vdd 0 in out puncap
+rl out 0 10k
+cl out 0 10p
+
+* step limit after the ramp
+* The ramp runs at steps of up to 100 ns. From its end, breakpoints 7 ns apart hold every step at 4 ns or less
+* over the 50 us that the figure covers, because ngspice cuts the step to a tenth after each breakpoint and then
+* at most doubles it. A run at tt with such steps from 0.78 ms, before settle fell, gave the same output within
+* 1 uV and took 6 minutes.
+vstep step 0 pwl(0 0 7n 1 14n 0) r=0 td=1m
+rstep step 0 1k
+
+.options reltol=1e-5
+
+.control
+set num_threads=1
+
+* reference operating point at full supply
+op
+let out_op = v(out)
+let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
+print ibias_ua out_op
+if ibias_ua < 1
+  echo "error: the operating point fell into the zero-current state of the bias"
+end
+
+* power-up from 0 V
+save v(vdd) v(out) v(xdut.xcore.settle)
+tran 100n 1.06m 0 100n
+
+* release of the power-on pulse, the last time settle stands above half the supply
+let settle_high = v(xdut.xcore.settle) gt 0.5 * v(vdd)
+let settle_last_high = vecmax(time * settle_high)
+let points = length(time)
+let settle_end = v(xdut.xcore.settle)[points - 1]
+meas tran release_vdd find v(vdd) at=settle_last_high
+
+* output 50 us after the end of the ramp, against the operating point
+* A pulse still running would hold the chain near its operating point, so the figure is printed only once settle has fallen.
+meas tran out_end find v(out) at=1.05m
+if (settle_last_high < 1.05m) & (settle_end < 0.1)
+  let ramp_release_us = settle_last_high * 1e6
+  let ramp_release_v = release_vdd
+  let ramp_error_pct = 100 * abs(out_end / op1.out_op - 1)
+  print ramp_release_us ramp_release_v
+  print ramp_error_pct
+else
+  echo "ramp_error_pct is left out: settle has not fallen 50 us after the end of the ramp"
+end
+.endc
+.end
