@@ -40,13 +40,12 @@ let drift_mv = 1e3 * abs(so_100u - so_90u)
 let offset_mv = 1e3 * abs(so_100u - op1.so_op)
 print drift_mv offset_mv
 
-* supply back at 1.62 V on the rising edge
-meas tran vdd_end find v(vdd) at=170u
-let back = 121u + 1u * (1.62 - 0.5) / (vdd_end - 0.5)
+* supply back at 1.62 V on the rising edge, less a millivolt so that the ss corners find it
+let back = vecmax(time * (v(vdd) lt 1.619))
 
 * pulse after the dip, from its last time above half the supply
 let settle_high = v(xdut.xcore.settle) gt 0.5 * v(vdd)
-let after_dip = time gt 121u
+let after_dip = time gt 100u
 let settle_last_high = vecmax(time * settle_high * after_dip)
 let points = length(time)
 let settle_end = v(xdut.xcore.settle)[points - 1]

@@ -17,8 +17,8 @@ cl out 0 10p
 * step limit after the ramp
 * The ramp runs at steps of up to 100 ns. From its end, breakpoints 7 ns apart hold every step at 4 ns or less
 * over the 50 us that the figure covers, because ngspice cuts the step to a tenth after each breakpoint and then
-* at most doubles it. A run at tt with such steps from 0.78 ms, before settle fell, gave the same output within
-* 1 uV and took 6 minutes.
+* at most doubles it. The same deck at tt with the breakpoints from 0.78 ms, before settle fell, gave the same
+* ramp_error_pct (0.017969 %) in three times the run time.
 vstep step 0 pwl(0 0 7n 1 14n 0) r=0 td=1m
 rstep step 0 1k
 

@@ -71,12 +71,13 @@ xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
 xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* bias ready detector
+* bias ready detector, 9.7 uA at tt
 * A copy of the pload reference at 5 uA: the sink runs at the reference sinks' 0.2 uA/um and the pfet at the
 * reference's current per square (w=5 l=6 at 5 uA against w=20 l=2 at 50 uA), so it leaves saturation with them
 * at every corner. l=6 rather than 5 lifts its VSG, so ready falls at 1.44 to 1.52 V of supply, 31 to 57 mV
 * above the point where the pload sinks leave saturation (1.41 to 1.46 V, the first of the three sinks to go),
 * and the replica keeps 117 mV of vds - vdsat at ss and 1.62 V (DC sweeps of this block at the five corners).
+* With mismatch on, 20 seeds a corner kept the trip 21 mV or more above the sinks and at 1.51 V or less at ss_cold.
 xrep_sink rep ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -87,7 +88,8 @@ xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=
 * hold ichg at vss while ready is low
 * The pulse then restarts from zero once the sinks are back. Nothing drives the discharge below about 1 V, so
 * after a deep dip ichg is cleared on the way back up, while the core runs again and the replica still reads low.
-* w=4 empties the 68 pF of timing capacitor well within a 1 us supply edge.
+* A 1 us supply edge spends 0.2 to 0.4 us between 1 V and the trip, and w=4 empties the timing capacitor in
+* that time (brownout bench at ss_cold and ff_hot with ichg saved).
 xhold_n hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge ichg hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
