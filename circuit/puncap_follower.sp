@@ -41,6 +41,12 @@ xfol30 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=1
 xfol31 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 xfol32 vss so out out sky130_fd_pr__pfet_01v8_lvt w=500 l=1.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 
+* estimated n-well of the follower, on out
+* 32 rows of 100 fingers at a 1.79 um pitch and 6.3 um high in one well, about 181 x 203 um. The well's junction
+* to the substrate loads out and adds to its second harmonic. Remove it once the block is drawn, because the
+* extraction then carries the well.
+xwell vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=36700 perim=768
+
 * current source, 8 x w=400 l=1 from the filtered pfol line, 0.8 mA at tt
 * The gain into 10 kOhm hardly depends on this current (4.61 dB at 1.2 mA, 4.59 at 0.8 mA at ss and -40 C),
 * while the source's room at the positive peak does: at the crossing ss, -40 C, 1.62 V with res and cap low
