@@ -17,7 +17,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES := ac noise loop startup tone incap dc
+BENCHES := ac noise loop startup ramp brownout tone psrr incap dc model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

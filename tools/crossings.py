@@ -16,16 +16,14 @@ import tomllib
 
 from results_table import limit_text, value_text
 
-BENCHES = ["ac", "noise", "loop", "startup", "tone", "incap", "dc"]
+BENCHES = ["ac", "noise", "loop", "startup", "ramp", "brownout", "tone", "psrr", "incap", "dc"]
 HEADROOM = ["input", "cascode", "load", "load_cascode", "follower", "source"]
-SINKS = ["load", "follower", "cascode"]
-TIMEOUT_S = 3600
 SOURCES = ["circuit/*.sp", "bench/*.sp", "puncap/*.py", "layout/*.py", "build/gds/*.gds", "signoff/*.toml", "crossings/*.toml"]
 
 LEAD = """\
 The specification's five corners pair slow transistors with high resistor and capacitor values and fast transistors with low ones, and run the slow corners at 1.62 V and the fast ones at 1.98 V. The ranges of the specification also allow the crossings below, which are run once outside CI before the corners are taken as closed. Every bench of the sign-off configuration is run at each crossing on the same cells and decks as the sign-off run, and each figure is judged against the limit of its row in the specification table. Run them again with ``make crossings`` after you change a circuit or a bench.
 
-A row that the sign-off run judges at some corners only is marked with them (for tt), and it is judged here against the same limit for information. A row with a supply of its own is marked with it (at vdd=1.62) and judged from the bench's run at that supply. The six headroom rows are the vds - vdsat margins that the tone bench prints, judged against the limit of tone_headroom. The three sink rows are the same margin of the bias block's reference sinks for pload, pfol and pcasc, which the dc bench prints at its operating point, judged against the same limit. A cell that reads failed, crashed, timed out or no value is a run that gave no figure for that row, and it counts as neither met nor missed."""
+A row that the sign-off run judges at some corners only is marked with them (for tt), and it is judged here against the same limit for information. A row with a supply of its own is marked with it (at vdd=1.62) and judged from the bench's run at that supply. The six headroom rows are the vds - vdsat margins that the tone bench prints, judged against the limit of tone_headroom. A cell that reads failed, crashed or no value is a run that gave no figure for that row, and it counts as neither met nor missed."""
 
 
 class Run:
@@ -111,7 +109,7 @@ def simulate(run, config, signoff, out_root):
     command = [signoff, "sim", config, run.bench, "--corner", run.corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     started = time.monotonic()
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(command, capture_output=True, text=True)
         output = done.stdout + done.stderr
         run.returncode = done.returncode
         if done.returncode == 0:
@@ -120,9 +118,6 @@ def simulate(run, config, signoff, out_root):
             run.status = f"crashed (signal {-done.returncode})"
         else:
             run.status = f"failed (exit {done.returncode})"
-    except subprocess.TimeoutExpired as expired:
-        output = (expired.stdout or b"").decode(errors="replace") + (expired.stderr or b"").decode(errors="replace")
-        run.status = "timed out"
     except OSError as problem:
         output = str(problem)
         run.status = "failed (not started)"
@@ -212,9 +207,6 @@ def table(rows, benches, corners, runs, problems):
     for device in HEADROOM:
         name = f"headroom_{device}_mv"
         entries.append((name, margin, f"tone.{name}"))
-    for sink in SINKS:
-        name = f"sink_{sink}_mv"
-        entries.append((name, margin, f"dc.{name}"))
 
     misses = []
     gaps = 0

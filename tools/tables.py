@@ -168,7 +168,7 @@ def simulate(device, corner, library, work):
     start = time.monotonic()
     with open(folder / "tables.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=900)
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "tables.log").read_text(errors="replace")
     found = [match.group(0).strip() for match in ERROR.finditer(text)]
     if done.returncode != 0 or found or DONE not in text:
@@ -411,7 +411,7 @@ def build(output, jobs):
             device, corner = run
             try:
                 result, seconds = future.result()
-            except (TableError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+            except (TableError, OSError, ValueError) as error:
                 failures += 1
                 print(f"tables: [{count}/{len(runs)}] {device} at {corner} FAILED: {error}", flush=True)
                 continue

@@ -137,7 +137,19 @@ Magic extracts each finger as its own transistor (2,624), which took a tone run 
 
 ## Using it
 
-You need ngspice 45, GNU make, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. It must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `make` and `make test` first run `tools/setup.sh`, which installs patch (and make) from Debian where they are missing and the Python packages of `requirements.txt` (numpy, scipy, matplotlib, gdstk, pytest) from PyPI.
+The project was built and signed off with these tools, which must be on the machine:
+
+| Tool | Version | Where to get it |
+|---|---|---|
+| ngspice | 45 | ngspice.sourceforge.io, or your distribution's package |
+| SKY130 PDK | open_pdks 1.0.493 (commit 3e0e31dc), sky130_fd_pr at afc63d29 | Build sky130A with open_pdks and point `$PDK_ROOT` at the folder that holds it (here /opt/pdk) |
+| Magic | 8.3.629 | opencircuitdesign.com/magic |
+| netgen | 1.5.321 | opencircuitdesign.com/netgen |
+| KLayout | 0.30.8, with its Python module | klayout.de (the kit's DRC deck runs in it) |
+| signoff | 1.6c | The sign-off command of this project's build machines, installed under /opt/signoff with the command on PATH. It is not part of this repository and is not on a package registry. |
+| GNU make, patch, Python | make 4.4, Python 3.11 | Your distribution. `tools/setup.sh` installs patch and make from Debian where they are missing, and the Python packages of `requirements.txt` (numpy, scipy, matplotlib, gdstk, pytest) from PyPI. |
+
+`signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `make` and `make test` run `tools/setup.sh` first.
 
 | Command | What it does |
 |---|---|
