@@ -8,11 +8,31 @@ Using puncap
 
 Connect the antenna cable straight to ``in``. No coupling capacitor is needed, because the antenna is itself a capacitor. The input node is biased through the 5 MOhm feedback resistor, which carries no DC current, so ``in`` must have no DC path to ground or to a supply. Any leakage on ``in`` flows through that resistor and moves the operating point of the stage. Note that the gain scales with your antenna's capacitance and the noise with the total capacitance on ``in``, so the figures below hold for the source of the operating conditions.
 
-Supply ``vdd`` against ``vss`` from 1.62 to 1.98 V. The testbenches ramp the supply from 0 V in 10 us, and puncap has not been simulated with other ramps. puncap needs no reference, enable or clock.
+Supply ``vdd`` against ``vss`` from 1.62 to 1.98 V. puncap needs no reference, enable or clock.
 
-``out`` drives the load directly. The rated load is 10 kOhm in parallel with 10 pF to ground, DC-coupled, and the rated output is 0.3 Vpp at 1 MHz. ``out`` sits at the follower's DC level, which the dc testbench prints as ``out_dc_v``.
+``out`` drives the load directly. The rated load is 10 kOhm in parallel with 10 pF to ground, DC-coupled, and the rated output is 0.3 Vpp at 1 MHz. ``out`` sits at the follower's DC level, which depends on the corner (row out_dc_level in the table below).
 
-After power-up an internal pulse (``settle``) holds the loop at its operating point while the bias starts. It shorts the feedback resistor and the filters of the bias lines, and it is timed by the bias current charging a capacitor, so it cannot end before the bias runs. With a 10 us supply ramp, ``settle`` fell 28.4 to 29.3 us after the start of the ramp in the startup testbench with a crossing measure added, run once at each corner before the core was drawn. The output carries no signal while ``settle`` is high, so treat it as valid from 30 us after the start of the ramp. The bias_settle row below judges the bias current at that time.
+Power-up and supply dips
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After power-up an internal pulse (``settle``) holds the loop at its operating point while the bias starts. It shorts the feedback resistor and the filters of the bias lines. A detector in the bias block holds the pulse's timing capacitor empty while a replica of the bias lines' reference sinks is out of saturation, so the pulse runs from the moment the bias is valid, whatever the supply's ramp rate, and it is timed by the bias current, so it cannot end before the bias runs. The output carries no signal while ``settle`` is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Behaviour
+   * - Supply ramp of 10 us from 0 V
+     - ``settle`` falls 28.2 to 29.2 us after the start of the ramp at the five corners, and 36.1 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). Treat the output as valid from 40 us after the start of the ramp (row release).
+   * - Supply ramp of 1 us to 10 ms
+     - ``settle`` falls 19 to 22 us after the supply passes the detector's trip (1.43 to 1.51 V). The output is within 1 % of its DC level 50 us after the ramp ends (row ramp_recovery for 1 ms; 1 us, 100 us and 10 ms ramps were run once, note "Power-on pulse over dips and ramps").
+   * - Dip below the trip, 2 us or longer, to any level down to 0 V
+     - The pulse fires again when the supply comes back and ``settle`` falls about 20 us later. The output is within 1 % of its DC level 50 us after the supply is back (rows brownout_refire and brownout_recovery for a 20 us dip to 0.5 V).
+   * - Dip that stays above the trip
+     - No pulse. The output stays within 1 % of its DC level (0.03 to 0.11 % for a dip to 20 mV above the trip, at ss_cold and ff_hot).
+
+The trip follows the bias lines' own reference sinks over the corners, 25 to 45 mV above the supply at which the first of them leaves saturation, so it stays below the 1.62 V minimum supply at every corner. Hold the supply inside its range while the output is in use: a supply that rests between the trip and 1.62 V is outside the operating conditions.
 
 Pins
 ----
@@ -89,7 +109,9 @@ Every figure in this section comes from one run of ``signoff run signoff/puncap.
 Noise model
 -----------
 
-Equation (17) of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS" (section 4.2) states that, for a capacitive source, the equivalent input noise voltage is the core amplifier's own input noise voltage multiplied by (Ca + Cp + Cf + Cin)/Ca. Cin is the input devices' gate-source plus gate-drain capacitance. A wider input lowers the amplifier's own noise voltage but raises the factor, which gives an optimum at a fixed current: Cin = (Ca + Cp + Cf)/3 for thermal noise and Cin = Ca + Cp + Cf for flicker noise (equations (18) and (20)). The Python model evaluates this with the input's gm, Cin, drain noise factor gamma and flicker terms, and adds the cascodes, the load, the feedback resistor, the bias lines and the follower, each referred to the EMF through the node admittances. It also gives the closed-loop gain with its error from finite loop gain, the band noise and the noise against input width.
+Equation (17) of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS" (section 4.2) states that, for a capacitive source, the equivalent input noise voltage is the core amplifier's own input noise voltage multiplied by the capacitive noise gain. In puncap's symbols that gain is (Ca + Cp + Cf + Cin + Cw)/Ca, where Cin = N Cgg is the gate capacitance of the N input units at the operating point and Cw is the wiring on the gate node (the drawn core's capacitors on the gate net and the estimated wire to the feedback resistor). A wider input lowers the amplifier's own noise voltage but raises the factor, which gives an optimum at a fixed current: Cin of a third of the rest of the node for thermal noise and Cin equal to it for flicker noise (equations (18) and (20)).
+
+The Python model (``puncap/model.py``) evaluates this from stated quantities and never from the whole chain's answer. The array's noise is (4kT gamma gm + K/f^af)/(N gm²) from one unit's fit, and every other source (the cascodes, the load, the feedback resistor as a distributed RC line, the bias lines, the follower and its source) comes from its own block run, referred to the EMF through the three signal nodes: the gate node, the units' drain node and the stage output. The Miller part of the units' gate-drain capacitance follows from the drain node's gain, which the cascodes' own gm and gds set. The closed-loop gain comes from Ca/Cf, the loop gain from the stage's gm and output admittance, and the follower's loss. Scaling the unit's Cgg by 1.2 raises the model's band noise by 0.60 dB at tt, where equation (17) alone, with the other terms scaled alike, predicts 0.61 dB.
 
 The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you design) takes every parameter from block runs at the same corner, biased from the whole chain's operating point:
 
@@ -100,23 +122,25 @@ The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you
    * - Block run
      - What the model takes from it
    * - Whole chain
-     - The operating point that biases every other run, and its own ``.ac`` and ``.noise``, which the model is compared with
+     - The operating point that biases every other run, and its own ``.ac`` and ``.noise``, which the model is compared with and nothing else
    * - One input unit
-     - gm, Cgg at 1 MHz and the drain noise fit (gamma, flicker level and slope) at the chain's gate voltage and at steps around it for the width curve
-   * - Input core
-     - The gate and output admittances, Cf, the Miller part through Cgd and the cascodes' transfer, from the extracted core with each node driven in turn
+     - gm, gds, Cgg, Cgd and the drain's capacitances, and the drain noise fit (gamma, flicker level and slope), at the chain's gate voltage and at steps around it for the width curve
    * - One cascode
-     - Its channel noise
+     - gm, gmb and gds, each terminal's capacitances, and its channel noise
+   * - Feedback capacitor
+     - Cf of the MIM units alone at that corner
+   * - Extracted core netlist
+     - Cw and the other wiring capacitors of the drawn core, read from the netlist, with the estimated wires of ``puncap_core``
    * - Feedback resistor
-     - Its admittance with the bypass switch, and its noise
+     - R and its capacitance to the substrate as a uniform RC line, with the bypass switch's parasitics
    * - Load
-     - The noise of the load and its cascode into the stage output
+     - Its output admittance and the noise of the load and its cascode into the stage output
    * - Follower
-     - Its gain into the rated load, and the noise of the follower, its source and the load resistor
+     - The noise of the follower, its source and the load resistor at the output
    * - Bias lines
-     - The admittance that the load and the follower put on the stage output, and the noise of the bias, its lines and the power-on pulse into the stage output, the output and the cascode gate
+     - The follower's gain with its line free, the admittance that the lines put on the stage output and the cascode gate, and the noise of the bias, its lines and the power-on pulse
 
-The second table of the performance section gives, at each corner, the model's noise at 1 MHz, band noise and gain beside the transistors', the difference in band noise in dB, and the unit's gamma, flicker corner, Cin and the Cin of least band noise. The model_agreement row judges that difference against the specification's limit of 1.5 dB.
+The drawn core is also run with each port driven, as a bookkeeping check whose figures the bench prints beside the model's (gate capacitance, drain gain, gm and output conductance). The second table of the performance section gives, at each corner, the model's noise at 1 MHz, band noise and gain beside the transistors', the difference in band noise in dB, and the unit's gamma, flicker corner, Cin, Cw and the Cin of least band noise. The model_agreement row judges that difference against the specification's limit of 1.5 dB.
 
 Open items
 ----------
@@ -124,5 +148,7 @@ Open items
 ``signoff/pending`` lists what is not built or not met, and ``make pending`` prints it. A missed figure stays in the tables above, printed in bold. These figures are unmet or open:
 
 - The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core, mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing. A stage current of 5.75 mA met it at tt but took 0.02 dB from the gain at ss_cold, where the gain margin is smallest, so it was not kept. The note "Typical noise goal at 1 MHz" (doc/notes) records the three attempts.
-- values.csv labels every row of the full-chain benches schematic, although those benches simulate the extracted core, because signoff calls a run schematic while any of its cells is. The Source column above is read from the cells that each run simulated.
-- At the crossings that the specification's ranges allow (page "Crossing corners", ``make crossings``), the supply current exceeds 7 mA at the hot, low-supply crossings and HD3 is above -60 dBc at two of them. The noise at 1 MHz misses the stretch goal at the hot crossings. The specification states these rows at typical only.
+- HD2 and HD3 at the rated 0.3 Vpp output reach -66 dBc or lower at tt and ff_cold only. The worst figures are HD2 -53.6 dBc and HD3 -65.8 dBc at ff_hot, where the input and its cascode share little room, and HD2 -57.4 dBc at ss_cold, from the follower's source. The rows tone_hd2 and tone_hd3 bound them at -50 and -62 dBc. The specification's HD3 goal of -60 dBc at tt is met (-78.6 dBc).
+- The supply current is 4.07 mA (ss_cold), 6.09 mA (tt) and 8.91 mA (ff_hot). The specification's 7 mA holds at 1.8 V, 27 C and typical process, where it is met. More than 7 mA flows at ff_hot and at the hot, low-supply crossings (8.2 to 8.3 mA).
+- At the crossings (page "Crossing corners", ``make crossings``), HD3 is -60.6 dBc at ss, -40 C, 1.62 V with res and cap low, above the -62 dBc of the project row tone_hd3. The noise at 1 MHz misses the stretch goal at the hot crossings.
+- Six of the seven blocks have no layout yet. Every full-chain figure simulates the extracted input core with the other blocks on their schematics, so values.csv labels the rows schematic.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). The landed project was then re-run on a clean clone and read for the model against its equations, the datasheet as a new user reads it, the drawn core's layout and stress cases on the whole chain (M1, S1 to S3, D1 to D5, L1 to L5, O1, and P1 to P5 for the work planned from them). The power-on pulse, the cascode gate replica and the rated output changed in answer, and the changed plan was given with the specification alone to a reviewer who had no part in it (N1 onwards). Identifiers count within their own section, so cite one with its section. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, a figure comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners, the same run as the README's results table. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
 
@@ -256,7 +256,7 @@ Model
      - serious (model)
      - The first cut of the model read the band noise 0.25 dB above the chain at tt (10.002 against 9.720 uVrms). It referred the input's drain noise through the whole gate node admittance, Miller part included, and missed the cascodes' noise that reaches the gate through the drain node (note "Model and the input's drain node").
      - The input deck drives ncg alone to find the gate's coupling to the drain node, the model takes the Miller admittance from it, and a source at the drain node is referred with Cin of Cgs and Cgd alone. The cascodes' channel noise comes from a deck of one cascode.
-     - model_agreement at every corner: 0.0018 to 0.0030 dB. The make width points agree within 0.0031 dB at 24 to 128 units (page "Noise against input width").
+     - Superseded. These figures held for a model that rebuilt the chain from the core's own admittances, which agreed by construction (M1 of the review of the drawn core, the model and the datasheet, below).
    * - M2
      - minor (model)
      - The model's gain was 0.085 dB above the chain's at tt, because it left out the coupling from so to the gate through the drain node and the motion of the bias lines with so (10.1 against 16.0 uS on so).
@@ -268,3 +268,83 @@ Model
      - The unit sweep accepts a current within a rounding error of its ends.
      - tests/test_model.py (test_unit_at_the_sweep_ends) and make width at nine counts.
 
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The figures in the failing cases were measured in the reviewers' runs on a clean clone of the landed project unless marked as by hand. The figures in the last column come from the sign-off run that the README's results table was typed from, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - M1
+     - serious (model)
+     - model_agreement read 0.002 to 0.003 dB by construction: the model built the units' capacitance as the core's gate admittance less the other terms and added it back, and took the cascodes' transfer from the core's gm. Scaling the unit's Cgg by 1.2 or 0.8 left the band noise at 9.7170 uVrms, and the wiring came out at -6.79 pF with no error. Equation (17) by hand at tt gave 7.02 nV/rtHz and 9.56 uVrms against 7.133 and 9.720.
+     - The model is built from stated quantities (note "Model agreement by construction"): one unit's gm, gds, capacitances and drain noise fit, N, Ca, Cp, Cf of the MIM units alone, Cw read from the extracted netlist, the cascodes' own two-port, the resistor as an RC line from its block, and each other block's own noise. Cin means N Cgg at the operating point everywhere. A negative capacitance is an error. The drawn core's own admittances are kept as a bookkeeping check only.
+     - model_agreement, every corner: 0.0002 to 0.0011 dB. Scaling Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain from 9.06 to 9.73 and the model's band noise from 9.718 to 10.407 uVrms (+0.60 dB, the model bench re-evaluated with ``--cgg-scale`` on the tt run). tests/test_model.py solves a three-node network with Miller and a finite cascode, checks the Cgg step against equation (17), the thermal optimum at (Ca + Cp + Cf + Cw)/3 and a negative Cw. The shorted feedback resistor fault moves the model's band noise from 9.719 to 10.134 uVrms at tt (scratch copy, model bench).
+   * - S1
+     - serious
+     - The datasheet promised a valid output 30 us after the start of a 10 us ramp, but at ss, -40 C, 1.98 V with res high settle fell at 37.9 us, and no row watched it.
+     - The startup bench prints release_us, and the project row release bounds it at 40 us, which the datasheet promises.
+     - release, every corner: 28.2 to 29.2 us. Crossings: 35.1 us (ff, -40 C, 1.98 V, res high) and 36.1 us (ss, -40 C, 1.98 V, res and cap high).
+   * - S2
+     - serious
+     - On a 1 ms supply ramp the pulse ended mid-ramp (vdd 0.84 V at tt, 0.99 V at ss_cold), and 50 us after the ramp the output was 351 mV (tt) and 772 mV (ss_cold) from its operating point.
+     - A ready detector in puncap_bias (a replica of the pload reference and a current comparator) holds the timing capacitor at vss while the replica is out of saturation, so the pulse runs from the moment the references are valid (note "Power-on pulse on a slow supply ramp").
+     - ramp bench (1 ms), row ramp_recovery, every corner: 0.005 to 0.103 % (limit 1 %). Ramps of 1 us, 100 us and 10 ms run once: 0.002 to 0.146 % (note "Power-on pulse over dips and ramps"). Crossings: 0.045 to 0.197 %.
+   * - S3
+     - serious
+     - After a 20 us dip to 0.5 V at ss_cold, settle did not fire again (ichg held 0.75 V), and the stage carried 6 uA instead of 3.4 mA 20 us later.
+     - The same detector empties the timing capacitor on the way down and again on the way up, while the replica still reads low (note "Power-on pulse after a supply dip").
+     - brownout bench, rows brownout_refire and brownout_recovery, every corner: the pulse fires, and the output is 0.0014 to 0.0062 % off 50 us after the supply is back (limit 1 %). Dips to 0 to 1.4 V for 2 and 20 us, a 1 ms dip, and dips 20 mV either side of the trip at ss_cold and ff_hot, run once (note "Power-on pulse over dips and ramps").
+   * - D1
+     - moderate
+     - Supply current and output DC level were published at tt only (4.06 mA and 1.296 V at ss_cold, 8.89 mA and 0.830 V at ff_hot).
+     - Project rows supply_current_corners and out_dc_level at every corner, and the datasheet gives minimum, typical and maximum.
+     - dc bench: 4.07 to 8.91 mA and 0.83 to 1.30 V over the corners. The specification's 7 mA row stays at tt (6.09 mA).
+   * - D2
+     - moderate
+     - The tone bench's fixed 0.15 Vpp EMF gave 0.256 Vpp at ss_cold, so headroom and HD3 were not at the rated output. At a true 0.3 Vpp ff_hot gave HD3 -60.8 and HD2 -51.9 dBc.
+     - The tone bench sizes its EMF from a one-point .ac at each corner and runs at reltol 1e-5 (note "Tone level at the slow corners"). HD2 and HD3 are project rows at every corner. The cascode gate replica's shift is partly shunted by an lvt pfet, so that it grows less at hot corners (note "Cascode gate at the hot corners").
+     - tone_level, every corner: 0.2994 to 0.3001 Vpp. HD3 -65.8 (ff_hot) to -85.9 dBc, HD2 -53.6 (ff_hot) to -74.6 dBc. The aim of -66 dBc for both at every corner is not met at ff_hot (HD2 and HD3), ss_cold (HD2 -57.4 dBc, from the follower's source) and ss_hot (HD2 -65.6 dBc), after three attempts on the cascode gate and three on the follower (notes "Cascode gate at the hot corners" and "Follower second harmonic at ss_cold"), and stands in signoff/pending.
+   * - D3
+     - moderate
+     - No supply rejection figure: -38.7 dB from vdd to out in the band at tt, -38.0 dB at ss_hot.
+     - bench/psrr.sp gives vdd to out and the same referred to the EMF, with project rows at every corner.
+     - supply_rejection: -35.6 (ss_cold) to -39.3 dB. supply_rejection_emf: -40.2 (ss_cold) to -46.0 dB.
+   * - D4
+     - minor
+     - Four input capacitances in the documents (50.2, 54, 56.5 to 65.2 and "56 to 65 pF").
+     - Cin is N Cgg at the operating point everywhere. The input_cap row is named as the gate node's capacitance with the Miller part and the drawn wiring, and Cw is given apart.
+     - README and datasheet. Cin 48.6 to 52.7 pF, Cw 3.18 pF (model bench), input_cap 57.1 to 71.0 pF (incap bench).
+   * - D5
+     - minor
+     - extracted_label stood in signoff/pending as a fault of the tool, but six of seven blocks have no layout, so the schematic label is right.
+     - A design item in signoff/pending until every block is drawn.
+     - signoff/pending.
+   * - P1
+     - serious
+     - A threshold stack as a supply detector moves by about +0.2 and -0.25 V over the corners, while at ss, -40 C only about 0.1 V lies between the reference sinks leaving saturation and 1.62 V.
+     - The detector is a replica of the pload reference, the first sink to fail, at the same current densities, so it follows the corners. Its trip lies 25 to 45 mV above the sinks in the whole chain on a slow fall, and 21 mV or more above them over 20 mismatch seeds a corner, and never above 1.508 V at ss, -40 C (DC sweeps of puncap_bias).
+     - Rows settle_level (0.007 to 0.32 mV from vss), sink_load_room, sink_follower_room, sink_cascode_room (154 mV or more) and replica_room (117 mV or more) at every corner. Dips 20 mV either side of the trip at ss_cold and ff_hot run once: the pulse fires below it, and above it the output stays within 0.034 and 0.113 %.
+   * - L1 to L5
+     - serious to minor
+     - Findings on the drawn core's rails, substrate ties, so and dn straps, gate-node capacitance and the scope of its DRC.
+     - Open. They are repaired with the layout of the signal-path blocks, which comes next.
+     - Not covered yet.
+   * - O1
+     - later
+     - 1.2 dB of compression at ff_hot for a 1.0 Vpp target.
+     - Open, for the gain bank with its AGC steps.
+     - Not covered yet.
+   * - P2 to P5
+     - serious
+     - Findings on the work planned next: trimming the bias-line filters against supply rejection, planted faults on drawn blocks, per-finger RC checks of the rails and the CI time of drawn blocks.
+     - Open, with that work. The supply rejection rows that the trims must hold are in place (D3).
+     - Not covered yet.

@@ -344,6 +344,22 @@ def list_table(title, header, lines, widths):
     return text
 
 
+def worst_text(row, numbers):
+    """The corner of least margin to the row's limits, with that margin in the row's unit."""
+    margins = {}
+    for corner, value in numbers.items():
+        room = []
+        if "min" in row:
+            room.append(value - row["min"])
+        if "max" in row:
+            room.append(row["max"] - value)
+        margins[corner] = min(room)
+    if not margins:
+        return ""
+    corner = min(margins, key=margins.get)
+    return f"{corner}, margin {margins[corner]:.3g}"
+
+
 def write_tables(table, curves, corners, run_text, path):
     names = [corner["name"] for corner in corners]
     lines = [
@@ -356,7 +372,8 @@ def write_tables(table, curves, corners, run_text, path):
         "schematic, because signoff calls a run schematic while any of its cells is. Model means the Python "
         "noise model, compared with the transistors of the same corner. Mismatch samples are fixed seeds at "
         "the typical corner. Noise figures come from .noise only. A stretch row gates nothing, and a missed "
-        "figure is printed in bold. Rows marked project are the project's own, and the others are the "
+        "figure is printed in bold. Worst corner names the corner of least margin to the row's limits, with that "
+        "margin in the row's unit. Rows marked project are the project's own, and the others are the "
         "specification's.",
         "",
         "The corners are " + ", ".join(corner_text(corner) for corner in corners) + ".",
@@ -368,11 +385,11 @@ def write_tables(table, curves, corners, run_text, path):
         row = entry["row"]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "") + (" (project)" if row["project"] else "")
         name += "".join(f", {key}={value}" for key, value in row.get("at", {}).items())
-        rows.append([name, row.get("about", ""), limit_text(row), row.get("unit", ""), entry["source"]]
-                    + [entry["cells"].get(corner, "") for corner in names])
+        rows.append([name, row.get("about", ""), limit_text(row), row.get("unit", ""), entry["source"],
+                     worst_text(row, entry["values"])] + [entry["cells"].get(corner, "") for corner in names])
     lines += list_table("Rows of the specification and the project, by corner",
-                        ["Row", "Description", "Limit", "Unit", "Source"] + names, rows,
-                        [14, 26, 9, 6, 9] + [8] * len(names))
+                        ["Row", "Description", "Limit", "Unit", "Source", "Worst corner"] + names, rows,
+                        [12, 24, 8, 5, 8, 9] + [7] * len(names))
 
     lines += ["", "The model bench runs each block at the corner, builds the model from those runs, and runs the "
               "whole chain's own .ac and .noise on the extracted core for comparison (transistors below). "
