@@ -19,6 +19,7 @@ set num_threads=1
 * reference operating point at full supply
 op
 let so_op = v(xdut.loop)
+let out_op = v(out)
 let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
 if ibias_ua < 1
   echo "error: the operating point fell into the zero-current state of the bias"
@@ -52,10 +53,13 @@ meas tran room_cascode_end find room_cascode at=150u
 meas tran room_replica_end find room_replica at=150u
 let drift_mv = 1e3 * abs(so_end - so_before)
 let offset_mv = 1e3 * abs(so_end - op1.so_op)
-print drift_mv offset_mv
+let out_offset_pct = 100 * abs(out_end / op1.out_op - 1)
+print drift_mv offset_mv out_offset_pct
 
 * report only a settled state
-if (drift_mv < 1) & (offset_mv < 2)
+* The output is checked against the operating point too, because a bias line that creeps back through its
+* filter moves out with a time constant near a millisecond, far too slowly for the drift check to see.
+if (drift_mv < 1) & (offset_mv < 2) & (out_offset_pct < 0.5)
   let idd_ma = -supply * 1e3
   let ibias_ua = ibias_end * 1e6
   let out_dc_v = out_end

@@ -23,6 +23,7 @@ set num_threads=1
 op
 let ibias_op = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
 let istage_op = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+let out_op = v(out)
 let ibias_ua = ibias_op * 1e6
 let istage_ma = istage_op * 1e3
 print ibias_ua istage_ma
@@ -31,10 +32,10 @@ if ibias_ua < 1
 end
 
 * power-up from 0 V
-* The run goes on to 60 us so that settle falls well inside it at every corner (36 us at the crossing ss,
-* -40 C, 1.98 V, which is the latest seen).
-save v(vdd) v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
-tran 4n 60u
+* The run goes on to 62 us so that settle falls well inside it at every corner (36 us at the crossing ss,
+* -40 C, 1.98 V, which is the latest seen) and the output is read 50 us after the end of the ramp.
+save v(vdd) v(out) v(xdut.xcore.settle) @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
+tran 4n 62u
 let ibias = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id]
 let istage = @m.xdut.xcore.xload.xld1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xload.xld4.msky130_fd_pr__pfet_01v8[id]
 
@@ -48,6 +49,11 @@ let settle_error_pct = max(bias_error_pct, stage_error_pct)
 let settle_v_30u = settle_30u
 print bias_error_pct stage_error_pct settle_v_30u
 print settle_error_pct
+
+* output error 50 us after the end of the ramp
+meas tran out_60u find v(out) at=60u
+let out_error_pct = 100 * abs(out_60u / op1.out_op - 1)
+print out_error_pct
 
 * release of the power-on pulse, the last time settle stands above half the supply
 * A pulse that never ends leaves release_us unprinted, so that its row fails, with no ngspice error that would

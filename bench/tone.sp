@@ -32,6 +32,7 @@ set filetype=ascii
 * reference operating point at full supply
 op
 let so_op = v(xdut.loop)
+let out_op = v(out)
 let ibias_ua = @m.xdut.xcore.xbias.xbottom_diode.msky130_fd_pr__nfet_01v8[id] * 1e6
 print ibias_ua
 let bias_ok = ibias_ua ge 1
@@ -67,9 +68,11 @@ tran 4n 70u 0 4n
 * settled before the tone
 meas tran so_40u find v(xdut.loop) at=40u
 meas tran so_50u find v(xdut.loop) at=50u
+meas tran out_50u find v(out) at=50u
 let drift_mv = 1e3 * abs(so_50u - so_40u)
 let offset_mv = 1e3 * abs(so_50u - op1.so_op)
-print drift_mv offset_mv
+let out_offset_pct = 100 * abs(out_50u / op1.out_op - 1)
+print drift_mv offset_mv out_offset_pct
 
 * headroom over the analysis window, vds - vdsat at the worse peak
 let margin_input = @m.xprobe_input.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_input.msky130_fd_pr__nfet_01v8[vdsat]
@@ -100,7 +103,9 @@ let out_pp_v = out_swing
 print out_pp_v
 
 * hand the window to the harmonic extractor only from a settled chain
-let settled = (drift_mv lt 1) & (offset_mv lt 2)
+* The output is checked against the operating point too, because a bias line that creeps back through its
+* filter moves out with a time constant near a millisecond, far too slowly for the drift check to see.
+let settled = (drift_mv lt 1) & (offset_mv lt 2) & (out_offset_pct lt 0.5)
 if settled = 0
   echo "error: the stage output has not settled before the tone"
 end

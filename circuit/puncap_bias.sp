@@ -1,6 +1,6 @@
 * puncap_bias
 
-.subckt puncap_bias vdd vss settle pload pcasc pfol iref ichg
+.subckt puncap_bias vdd vss settle settle_n pload pcasc pfol iref ichg
 
 * beta multiplier core, about 10 uA a branch at tt
 * I = n UT ln(8) / R in weak inversion: 1.3 x 25.9 mV x 2.08 / 7 kOhm = 10 uA, and gm of the
@@ -166,6 +166,11 @@ xcf30 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 
 xcf31 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcf32 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbf pfol_raw settle pfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt pfet beside it, driven by settle_n
+* The nfet's VGS is only the reference's VSG (0.94 V at ss and 105 C) and its source sits 0.68 V up, so at hot
+* corners it ran near threshold and some mismatch seeds left pfol 30 mV off when settle fell, the output 3 % low
+* 50 us after the ramp. The pfet sees the line's own 0.68 V or more of VSG and takes over there.
+xbf_p pfol_raw settle_n pfol vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xfc1 pcasc_raw fc1 vss sky130_fd_pr__res_high_po w=0.35 l=400
 xfc2 fc1 fc2 vss sky130_fd_pr__res_high_po w=0.35 l=400

@@ -9,7 +9,7 @@ xfeedback in fb settle vss puncap_feedback
 xfollower vdd vss so out pfol puncap_follower
 
 * bias and power-on pulse
-xbias vdd vss settle pload pcasc pfol iref ichg puncap_bias
+xbias vdd vss settle settle_n pload pcasc pfol iref ichg puncap_bias
 xcascode iref settle_n ncg vss puncap_cascode_bias
 xsettle vdd vss ichg settle settle_n puncap_settle
 

@@ -348,3 +348,30 @@ The figures in the failing cases were measured in the reviewers' runs on a clean
      - Findings on the work planned next: trimming the bias-line filters against supply rejection, planted faults on drawn blocks, per-finger RC checks of the rails and the CI time of drawn blocks.
      - Open, with that work. The supply rejection rows that the trims must hold are in place (D3).
      - Not covered yet.
+
+Review of the changed power-on pulse and cascode gate replica
+-------------------------------------------------------------
+
+The changed plan (the bias-qualified power-on pulse, the cascode gate replica's shift limiter, the follower's well estimate and the new benches) was given with the specification alone to a reviewer who had no part in it. The reviewer ran its own cases on the plan's netlists with the extracted core, with the kit's mismatch on at fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - N1
+     - serious
+     - At ss_hot with mismatch seed 11, a 10 us ramp left pfol 30 mV above pfol_raw when settle fell, and the output 3.0 % low 50 us after the ramp and 1.26 % low after 1 ms. The pfol bypass nfet's VGS is only the reference's VSG, so it runs near threshold at hot corners. No row read the output after power-up.
+     - An lvt pfet driven by settle_n beside the nfet (note "pfol bypass at hot corners"). The startup bench prints the output's error 50 us after the ramp.
+     - Rows power_up_recovery (every corner) and power_up_mismatch (20 seeds at ss_hot), limit 1 %. Before the fix the same 20 seeds read 0.032 to 3.0 %, after it 0.0040 to 0.0053 % (``signoff sim`` of the startup bench at ss_hot).
+   * - N2
+     - minor
+     - The tone and dc benches checked only so before they reported. At ss_hot seed 11 the dc bench gave an output level 2.75 % low as settled.
+     - Both benches also refuse an output more than 0.5 % from its operating point.
+     - tone and dc benches, every corner.
+
+The reviewer found that these held: the ready detector's trip at 1.439 to 1.520 V over the corners and 1.425 to 1.591 V over 20 seeds at each of five process and temperature cases, always 21 mV or more above the pload sinks; no chatter or stuck pulse at 1.62 V or with the supply held near the trip; dips from 0 to 1.4 V, of 2 and 20 us and with edges of 50 ns to 1 us, including dips during the first pulse, all within 0.006 %; 1 us, 1 ms and 10 ms ramps within 0.14 %; the cascode gate replica's limiter currents, and the input's room at ff_hot over 6 seeds (45.4 to 57.1 mV). It also noted, outside the specification's corners, that at the kit's fs corner at 105 C the output was 41 to 47 % low after power-up for the same cause as N1 (0.010 % with the pfet), that at fs, -40 C, 1.62 V the load enters triode at the tone's peak, and that at sf, 105 C, 1.62 V HD3 is -59.2 dBc. These figures come from the reviewer's own runs before the fix of N1 and were not repeated.

@@ -6,7 +6,7 @@
 
 * bias, cascode gate and power-on pulse, loaded by the gates they drive
 vdd vdd 0 {vdd}
-xbias vdd 0 settle pload pcasc pfol iref ichg puncap_bias
+xbias vdd 0 settle settle_n pload pcasc pfol iref ichg puncap_bias
 xcascode iref settle_n ncg 0 puncap_cascode_bias
 xsettle vdd 0 ichg settle settle_n puncap_settle
 xload vdd so pload pcasc puncap_load
