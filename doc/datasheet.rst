@@ -24,7 +24,7 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Case
      - Behaviour
    * - Supply ramp of 10 us from 0 V
-     - ``settle`` falls 28.2 to 29.2 us after the start of the ramp at the five corners, and 36.1 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). Treat the output as valid from 40 us after the start of the ramp (row release).
+     - ``settle`` falls 28.2 to 29.2 us after the start of the ramp at the five corners, and 36.1 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
    * - Supply ramp of 1 us to 10 ms
      - ``settle`` falls 19 to 22 us after the supply passes the detector's trip (1.43 to 1.51 V). The output is within 1 % of its DC level 50 us after the ramp ends (row ramp_recovery for 1 ms; 1 us, 100 us and 10 ms ramps were run once, note "Power-on pulse over dips and ramps").
    * - Dip below the trip, 2 us or longer, to any level down to 0 V
@@ -92,7 +92,7 @@ Every figure in this section comes from one run of ``signoff run signoff/puncap.
 
 .. figure:: datasheet_noise.png
 
-   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The dashed lines lie on the solid ones, because the model comes within 0.003 dB. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
+   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The dashed lines lie on the solid ones, because the model comes within 0.0011 dB. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
 
 .. figure:: datasheet_band_noise.png
 

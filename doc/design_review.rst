@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). The landed project was then re-run on a clean clone and read for the model against its equations, the datasheet as a new user reads it, the drawn core's layout and stress cases on the whole chain (M1, S1 to S3, D1 to D5, L1 to L5, O1, and P1 to P5 for the work planned from them). The power-on pulse, the cascode gate replica and the rated output changed in answer, and the changed plan was given with the specification alone to a reviewer who had no part in it (N1 onwards). Identifiers count within their own section, so cite one with its section. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-Unless a row says otherwise, a figure comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners, the same run as the README's results table. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
+In the plan review table and in the sections from the review of the drawn core on, a figure in the last column comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners that the README's results table was typed from, unless the row says otherwise. The other sections give the figures of the runs at the time of each finding. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
 
 Plan review
 -----------
@@ -21,37 +21,37 @@ Plan review
      - serious
      - The noise budget used textbook figures. The kit's nfet_01v8 has thermal noise of 1.6 to 2 times 4kT gm and about twice the assumed flicker, so at 3 mA ss_hot reached 11 nV/rtHz.
      - The input runs at 5 mA (5.03 mA at tt, 64 units of 140/1 um, gm/ID 18.9, 95 mS). Sizes come from ``make tables``, which gives gamma 1.68 to 2.0 and 5.0e-8 V/rtHz·um of gate flicker at 1 MHz for nfet_01v8 at L = 1 um, tt.
-     - noise bench: 7.13 nV/rtHz at tt, 8.29 at ss_hot (limit 10); band 9.72 and 11.13 uVrms. The contrib bench gives 6.72 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
+     - noise bench: 7.13 nV/rtHz at tt, 8.29 at ss_hot (limit 10); band 9.72 and 11.13 uVrms. The contrib bench (``make contributions``) gives 6.72 nV/rtHz at 1 MHz for the input array at tt, against 7.0 by hand from the tables (gamma 1.75, flicker 0.53 nV/rtHz at the gate, noise gain 9.2).
    * - R2
      - serious
      - A cascode gate at VGS_in would leave the input no VDS.
-     - The cascode gate comes from a replica in puncap_cascode_bias: 80 uA of iref through 3.95 kOhm of res_high_po into four input units. The replica node feeds the cascode gates through a 1 MOhm filter with 360 pF.
-     - tone bench, every corner: input 82 to 124 mV and cascode 49 to 330 mV of vds - vdsat at the worse peak, read from probe fingers driven by the extracted core's nets. The smallest are 82 mV (input, ss_cold) and 49 mV (cascode, ff_hot).
+     - The cascode gate comes from a replica in puncap_cascode_bias: 80 uA of iref through a res_high_po shift of 6 and 4 squares into four input units, with an lvt pfet limiter across the 6 squares that takes part of the current at hot corners. The replica node feeds the cascode gates through a 1 MOhm filter with 360 pF.
+     - tone bench at a true 0.3 Vpp, every corner: input 51 to 112 mV and cascode 113 to 305 mV of vds - vdsat at the worse peak, read from probe fingers driven by the extracted core's nets. The smallest is 51 mV (input, ff_hot).
    * - R3
      - serious
      - Through R alone the input node needs 100 to 180 us to reach VGS_in after power-up.
-     - puncap_settle holds settle high until the bias core has charged its timing capacitor. The bypasses make the input a diode and short every filter resistor meanwhile. settle falls 28.4 to 29.3 us after the start of the ramp (the startup deck with a crossing measure added, run once at each corner before the core was drawn; the pulse has not changed since), so the chain carries signal from about 30 us.
-     - startup bench, every corner: worse of core and stage current error at 30 us against the full-supply .op, 0.07 % at most (limit 10 %). The tone and dc benches fail unless so moves under 1 mV in 10 us and lies within 2 mV of its .op value. The crossings (page "Crossing corners") read 0.11 % at most.
+     - puncap_settle holds settle high until the bias core has charged its timing capacitor, which the bias block's ready detector holds at vss while the references are out of saturation. The bypasses make the input a diode and short every filter resistor meanwhile. settle falls 28.2 to 29.2 us after the start of a 10 us ramp (row release).
+     - startup bench, every corner: worse of core and stage current error at 30 us against the full-supply .op, 0.074 % at most (limit 10 %), and the output within 0.0075 % 50 us after the ramp (row power_up_recovery). The tone and dc benches fail unless so moves under 1 mV in 10 us, lies within 2 mV of its .op value, and the output lies within 0.5 % of its own.
    * - R4
      - serious
      - Unfiltered bias lines put 10 to 20 nV/rtHz on the load and the follower source.
      - Three lines (pload, pcasc, pfol), each with 3.7 MOhm and 61 to 244 pF of lvt gate capacitance and its own settle bypass. The cascode gate has its own 1 MOhm filter with 360 pF.
-     - contrib bench: bias core, mirrors and filters 2.22 nV/rtHz at 150 kHz and 0.35 at 1 MHz at tt (2.34 and 0.40 at ss_hot); follower source 0.65 and 0.58 (0.79 and 0.72). startup bench above for the filtered lines.
+     - contrib bench (``make contributions``): bias core, mirrors, filters and ready detector 2.21 nV/rtHz at 150 kHz and 0.35 at 1 MHz at tt (2.35 and 0.40 at ss_hot); follower source 0.65 and 0.58 (0.79 and 0.72). startup bench above for the filtered lines.
    * - R5
      - serious
      - The top of the stack at ss_cold and 1.62 V left the load's line at 0 to 0.1 V and the follower's source without room.
      - Input at gm/ID 19, follower 32 lvt units of 500/1.5 um in their own n-well at 0.4 to 1.2 mA, load near 0.34 V of VDsat with a replica-set cascode gate, every headroom checked at that corner's own current.
-     - tone bench, every corner, project row tone_headroom (0 mV or more): smallest 49 mV (input cascode, ff_hot), follower source 123 mV at ss_cold. Crossings: the source keeps 49.6 mV at ss, -40 C, 1.62 V with res and cap low.
+     - tone bench at a true 0.3 Vpp, every corner, project row tone_headroom (0 mV or more): smallest 51 mV (input, ff_hot), follower source 101 mV at ss_cold. Crossings: see the page "Crossing corners".
    * - R6
      - serious
      - A single injection at the capacitor's top plate cannot measure the phase margin.
      - The loop bench breaks puncap_core between so and fb with a 0 V and a 0 A source (double injection). Its post fails when the loop gain is not positive and real at the first point or does not cross 0 dB.
-     - loop bench, every corner: 65.7 to 69.4 degrees. The comparison with single injections and with the ac bench's peaking has not been run.
+     - loop bench, every corner: 64.4 to 68.8 degrees. The comparison with single injections and with the ac bench's peaking has not been run.
    * - R7
      - serious (model)
      - A model applying 4kT(2/3)gm reads the band noise 1.5 to 1.7 dB low.
      - The model takes gamma, the flicker level and its slope from a .noise run of one input unit at the chain's operating point, and every other term from its block's own runs (puncap/model.py, the model bench). A test checks that doubling gamma moves the thermal part of the band noise by exactly 3 dB.
-     - Closed. model bench: gamma 1.72 at tt and 1.81 at ss_hot, and the band noise within 0.0030 dB of the whole chain's .noise at every corner (model_agreement, limit 1.5 dB). With gamma set to 2/3 and every other term kept, the same block runs give a band noise 1.24 dB low at tt and 1.52 dB low at ss_hot.
+     - Closed. model bench: gamma 1.72 at tt and 1.81 at ss_hot, and the band noise within 0.0011 dB of the whole chain's .noise at every corner (model_agreement, limit 1.5 dB). With gamma set to 2/3 and every other term kept, the block runs gave a band noise 1.24 dB low at tt and 1.52 dB low at ss_hot, with the model before it was rebuilt from stated quantities (not repeated).
    * - R8
      - minor
      - With 1.5 MOhm the high-pass corner reaches 19.6 kHz at ff_cold.
@@ -61,12 +61,12 @@ Plan review
      - minor
      - At cap high the ideal gain is 4.9 to 5.0 dB, and the losses can take it to 4.6 dB.
      - Cf from four 30.5 um MIM squares, follower loss cut by a large pfol line capacitance, and the stage's output resistance raised (F2).
-     - ac bench 4.660 dB and tone bench 4.651 dB at ss_cold (limit 4.5); 6.80 dB at ff_hot (limit 7.5).
+     - ac bench 4.664 dB and tone bench 4.651 dB at ss_cold (limit 4.5); 6.79 dB at ff_cold (limit 7.5).
    * - R10
      - minor
      - The follower's gate-drain overlap lowers the unity-gain frequency at ss_hot.
      - Counted by simulation, not by estimate.
-     - loop bench: 30.1 MHz and 67.5 degrees at ss_hot, with the 32 follower units and the extracted core.
+     - loop bench: 28.7 MHz and 66.5 degrees at ss_hot, with the 32 follower units and the extracted core.
    * - R11
      - minor
      - About 78 ngspice runs might not fit the CI time.
@@ -297,12 +297,12 @@ The figures in the failing cases were measured in the reviewers' runs on a clean
      - serious
      - On a 1 ms supply ramp the pulse ended mid-ramp (vdd 0.84 V at tt, 0.99 V at ss_cold), and 50 us after the ramp the output was 351 mV (tt) and 772 mV (ss_cold) from its operating point.
      - A ready detector in puncap_bias (a replica of the pload reference and a current comparator) holds the timing capacitor at vss while the replica is out of saturation, so the pulse runs from the moment the references are valid (note "Power-on pulse on a slow supply ramp").
-     - ramp bench (1 ms), row ramp_recovery, every corner: 0.005 to 0.103 % (limit 1 %). Ramps of 1 us, 100 us and 10 ms run once: 0.002 to 0.146 % (note "Power-on pulse over dips and ramps"). Crossings: 0.045 to 0.197 %.
+     - ramp bench (1 ms), row ramp_recovery, every corner: 0.005 to 0.104 % (limit 1 %). Ramps of 1 us, 100 us and 10 ms run once: 0.002 to 0.146 % (note "Power-on pulse over dips and ramps"). Crossings: 0.045 to 0.197 %.
    * - S3
      - serious
      - After a 20 us dip to 0.5 V at ss_cold, settle did not fire again (ichg held 0.75 V), and the stage carried 6 uA instead of 3.4 mA 20 us later.
      - The same detector empties the timing capacitor on the way down and again on the way up, while the replica still reads low (note "Power-on pulse after a supply dip").
-     - brownout bench, rows brownout_refire and brownout_recovery, every corner: the pulse fires, and the output is 0.0014 to 0.0062 % off 50 us after the supply is back (limit 1 %). Dips to 0 to 1.4 V for 2 and 20 us, a 1 ms dip, and dips 20 mV either side of the trip at ss_cold and ff_hot, run once (note "Power-on pulse over dips and ramps").
+     - brownout bench, rows brownout_refire and brownout_recovery, every corner: the pulse fires, and the output is 0.0032 to 0.0060 % off 50 us after the supply is back (limit 1 %). Dips to 0 to 1.4 V for 2 and 20 us, a 1 ms dip, and dips 20 mV either side of the trip at ss_cold and ff_hot, run once (note "Power-on pulse over dips and ramps").
    * - D1
      - moderate
      - Supply current and output DC level were published at tt only (4.06 mA and 1.296 V at ss_cold, 8.89 mA and 0.830 V at ff_hot).
@@ -312,7 +312,7 @@ The figures in the failing cases were measured in the reviewers' runs on a clean
      - moderate
      - The tone bench's fixed 0.15 Vpp EMF gave 0.256 Vpp at ss_cold, so headroom and HD3 were not at the rated output. At a true 0.3 Vpp ff_hot gave HD3 -60.8 and HD2 -51.9 dBc.
      - The tone bench sizes its EMF from a one-point .ac at each corner and runs at reltol 1e-5 (note "Tone level at the slow corners"). HD2 and HD3 are project rows at every corner. The cascode gate replica's shift is partly shunted by an lvt pfet, so that it grows less at hot corners (note "Cascode gate at the hot corners").
-     - tone_level, every corner: 0.2994 to 0.3001 Vpp. HD3 -65.8 (ff_hot) to -85.9 dBc, HD2 -53.6 (ff_hot) to -74.6 dBc. The aim of -66 dBc for both at every corner is not met at ff_hot (HD2 and HD3), ss_cold (HD2 -57.4 dBc, from the follower's source) and ss_hot (HD2 -65.6 dBc), after three attempts on the cascode gate and three on the follower (notes "Cascode gate at the hot corners" and "Follower second harmonic at ss_cold"), and stands in signoff/pending.
+     - tone_level, every corner: 0.2995 to 0.3001 Vpp. HD3 -65.8 (ff_hot) to -85.9 dBc, HD2 -53.6 (ff_hot) to -74.6 dBc. The aim of -66 dBc for both at every corner is not met at ff_hot (HD2 and HD3), ss_cold (HD2 -57.4 dBc, from the follower's source) and ss_hot (HD2 -65.6 dBc), after three attempts on the cascode gate and three on the follower (notes "Cascode gate at the hot corners" and "Follower second harmonic at ss_cold"), and stands in signoff/pending.
    * - D3
      - moderate
      - No supply rejection figure: -38.7 dB from vdd to out in the band at tt, -38.0 dB at ss_hot.

@@ -3,9 +3,10 @@
 DATASHEET_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 PYTHON ?= python3
 RUN ?= build/signoff/puncap/spec
+COMMIT ?= HEAD
 
 .PHONY: datasheet
 
-# draw the datasheet's curves and type its tables from one finished sign-off run
+# draw the datasheet's curves and type its tables from one finished sign-off run of COMMIT
 datasheet:
-	$(PYTHON) $(DATASHEET_TOOLS)/datasheet.py --run $(RUN) --config signoff/puncap.toml --doc doc
+	$(PYTHON) $(DATASHEET_TOOLS)/datasheet.py --run $(RUN) --config signoff/puncap.toml --doc doc --commit $(COMMIT)

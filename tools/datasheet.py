@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import pathlib
@@ -25,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from puncap.blocks import AC_PLOT, NOISE_PLOT  # noqa: E402
 from puncap.model_bench import BAND, SPOT  # noqa: E402
 from puncap.rawfile import RawFileError, read_plot  # noqa: E402
-from results_table import corner_of, limit_text, meets, source_of, value_text  # noqa: E402
+from results_table import corner_of, is_sample, limit_text, meets, point_words as place_words, source_of, value_text, worst_of  # noqa: E402
 
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink"]
 FIGURE_SIZE = (6.4, 4.0)
@@ -90,25 +91,38 @@ def read_values(path):
     return values
 
 
-def describe_run(run, config):
-    """One line that names the run: configuration, verdict, commit and date of values.csv."""
-    stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime, datetime.timezone.utc)
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode or status.returncode:
-        raise DatasheetError(f"git cannot name the commit: {(head.stderr or status.stderr).strip()}")
-    commit = head.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
+def describe_run(run, config, commit="HEAD"):
+    """One line that names the run: configuration, verdict, commit and date of values.csv.
 
-    # The verdict sits one level up, and only a full run leaves it there.
+    The commit is checked against the run: every committed input that report.json lists must hash
+    as it did in the run, so a run is never named by a commit whose circuits or benches differ.
+    """
+    stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime, datetime.timezone.utc)
+    named = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True)
+    if named.returncode:
+        raise DatasheetError(f"git cannot name the commit {commit}: {named.stderr.strip()}")
+    short = named.stdout.strip()
+
+    # The verdict and the inputs sit one level up, and only a full run leaves them there.
     report = run.parent / "report.json"
-    verdict = "no report.json beside it"
-    if report.is_file():
-        summary = json.loads(report.read_text())
-        if summary.get("name") != pathlib.Path(config).stem:
-            raise DatasheetError(f"{shown(report)} names the configuration {summary.get('name')}, "
-                                 f"not {pathlib.Path(config).stem}")
-        verdict = f"SIGNOFF {summary.get('verdict')}"
-    return f"signoff run {config} ({verdict}) at commit {commit}, values.csv of {stamp:%Y-%m-%d %H:%M} UTC"
+    if not report.is_file():
+        raise DatasheetError(f"{shown(report)} is missing, so the run cannot be named")
+    summary = json.loads(report.read_text())
+    if summary.get("name") != pathlib.Path(config).stem:
+        raise DatasheetError(f"{shown(report)} names the configuration {summary.get('name')}, "
+                             f"not {pathlib.Path(config).stem}")
+    differing = []
+    for path, digest in sorted(summary.get("inputs", {}).items()):
+        if path.startswith("build/"):
+            continue
+        shown_file = subprocess.run(["git", "show", f"{short}:{path}"], cwd=ROOT, capture_output=True)
+        if shown_file.returncode or hashlib.sha256(shown_file.stdout).hexdigest() != digest:
+            differing.append(path)
+    if not summary.get("inputs") or differing:
+        raise DatasheetError(f"the run does not match commit {short}: "
+                             + (", ".join(differing) if differing else "report.json lists no inputs"))
+    return (f"signoff run {config} (SIGNOFF {summary.get('verdict')}) at commit {short}, "
+            f"values.csv of {stamp:%Y-%m-%d %H:%M} UTC")
 
 
 def required_corners(row, corners):
@@ -146,20 +160,25 @@ def judge_rows(rows, values, corners, run, problems):
                 problems.append(f"{row['name']}: corner {corner} is not defined")
                 continue
             hits = [record for record in records if corner_of(record["where"]) == corner
-                    and {word for word in record["where"].split(",")[0].split()[1:]} == words]
+                    and place_words(record["where"]) == words]
             if not hits:
                 problems.append(f"{row['name']}: no value at {corner}" + (f" {' '.join(sorted(words))}" if words else ""))
                 continue
             try:
-                value = float(hits[0]["value"])
+                found = [float(record["value"]) for record in hits]
             except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                problems.append(f"{row['name']}: value at {corner} reads {hits[0]['value']!r}")
+                found = [math.nan]
+            if not all(math.isfinite(value) for value in found):
+                problems.append(f"{row['name']}: a value at {corner} is not a number")
                 continue
+
+            # a row that every sample must hold shows its worst sample
+            samples = [value for value, record in zip(found, hits) if is_sample(record["where"])]
+            value = worst_of(row, samples) if samples else found[0]
             numbers[corner] = value
             flag = "met" if meets(row, value) else "**missed**"
-            statistic = hits[0]["where"].partition(",")[2].strip()
+            statistic = (f"worst of {len(samples)} samples" if samples
+                         else hits[0]["where"].partition(",")[2].strip())
             cells[corner] = f"{value_text(row, value)} {flag}" + (f" ({statistic})" if statistic else "")
         table.append({"row": row, "cells": cells, "values": numbers, "source": source_label(row, run, problems)})
 
@@ -414,6 +433,7 @@ def main():
     parser.add_argument("--config", default="signoff/puncap.toml", help="the configuration that made the run")
     parser.add_argument("--limits", default="signoff/puncap.limits.toml")
     parser.add_argument("--doc", default="doc", type=pathlib.Path)
+    parser.add_argument("--commit", default="HEAD", help="the commit that the run simulated, checked against it")
     options = parser.parse_args()
     run = options.run if options.run.is_absolute() else ROOT / options.run
     doc = options.doc if options.doc.is_absolute() else ROOT / options.doc
@@ -424,7 +444,7 @@ def main():
         corners, rows = load_configs(options.limits, options.config)
         names = [corner["name"] for corner in corners]
         values = read_values(run / "values.csv")
-        run_text = describe_run(run, options.config)
+        run_text = describe_run(run, options.config, options.commit)
         progress(run_text)
 
         # check every row and every corner's files before anything is written

@@ -36,6 +36,26 @@ def corner_of(where):
     return where.split(",")[0].split()[0]
 
 
+def point_words(where):
+    """The supply or other point of a values.csv place, without its corner and sample number."""
+    words = where.split(",")[0].split()[1:]
+    kept = []
+    for index, word in enumerate(words):
+        if word == "sample" or (index and words[index - 1] == "sample"):
+            continue
+        kept.append(word)
+    return set(kept)
+
+
+def is_sample(where):
+    return "sample" in where.split(",")[0].split()
+
+
+def worst_of(row, values):
+    """The value of least margin among the samples of a row that every sample must hold."""
+    return max(values) if "max" in row else min(values)
+
+
 def source_of(runs, bench):
     """Which netlist of puncap_input the bench's runs simulated, from the cells file of each run."""
     folders = sorted((runs / bench).glob("*/cells.spice"))
@@ -141,14 +161,20 @@ def main():
         cells = []
         found = {where: value for (name, where), value in values.items() if name == row["name"]}
         for corner in CORNERS:
-            hits = [v for where, v in found.items() if corner_of(where) == corner]
-            if not hits:
+            places = [where for where in found if corner_of(where) == corner]
+            if not places:
                 cells.append("" if found else "not built")
                 continue
-            value, netlist = hits[0]
+            samples = [found[where][0] for where in places if is_sample(where)]
+            if samples:
+                value = worst_of(row, samples)
+            else:
+                value, netlist = found[places[0]]
             flag = "met" if meets(row, value) else "**missed**"
-            if "," in next(where for where in found if corner_of(where) == corner):
-                flag += ", 20 samples"
+            if samples:
+                flag += f", worst of {len(samples)} samples"
+            elif "," in places[0]:
+                flag += ", " + places[0].partition(",")[2].strip()
             cells.append(f"{value_text(row, value)} {flag}")
         stretch = " (stretch)" if row.get("stretch") else ""
         condition = "".join(f", {key}={value}" for key, value in row.get("at", {}).items())

@@ -5,4 +5,4 @@ A dip of the supply to 0.5 V for 20 us, with 1 us edges, stops the beta multipli
 
 The ready detector that holds ichg at vss while the bias reference sinks are out of saturation also clears it on a dip (note "Power-on pulse on a slow supply ramp"). At 0.5 V nothing can drive the discharge nfet, so the capacitor is emptied on the way down, once the supply falls through the trip, and again on the way up, after the core has started and while the replica still reads low. At ss_cold the falling edge empties it, from 1.49 V to 1 mV in 0.3 us. At ff_hot the falling edge leaves 0.47 V, because the detector trips at 1.49 V of a 1.98 V supply and the gate drive runs out 0.3 us later, and the rising edge clears the rest in 0.2 us, while the supply climbs from 0.95 to 1.24 V. These waveforms come from the brownout bench with ichg saved.
 
-The brownout bench now shows settle firing at every corner, falling 19.6 to 20.7 us after the supply is back, and the output within 0.0014 to 0.0065 % of its operating point 50 us after the supply is back.
+The brownout bench then showed settle firing at every corner, falling 19.6 to 20.7 us after the supply is back, and the output within 0.0014 to 0.0065 % of its operating point 50 us after the supply is back.

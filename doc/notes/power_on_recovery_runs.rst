@@ -110,3 +110,5 @@ Crossing at high supply
 -----------------------
 
 At ss, -40 C, 1.98 V with res and cap high (a scratch copy of signoff/puncap.toml with that corner added), settle falls 36.1 us after the start of a 10 us ramp, against 28.2 to 29.2 us at the five corners. The first inverter of puncap_settle switches at a level of ichg that rises with the supply, 0.745 V there against 0.588 V at ss_cold, with about the same bias current (7.8 and 7.5 uA). The datasheet's release time must cover this crossing. The other figures hold: bias_settle 0.032 %, the 1 ms ramp 0.13 % with settle falling at 1.516 V, the brown-out 0.0061 % with settle falling 28.8 us after the return, and the reference sinks keep 497 mV (pload), 768 mV (pfol) and 736 mV (pcasc) of room, the replica 458 mV, with settle 0.16 mV from vss.
+
+These runs were made before the lvt pfet bypass of the pfol line was added (note "pfol bypass at hot corners"). It conducts only while settle is high, and the runs were not repeated with it.

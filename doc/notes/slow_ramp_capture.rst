@@ -15,6 +15,6 @@ ff_cold     1.463                                1.508                          
 ff_hot      1.459                                1.487                             28
 ==========  ===================================  ================================  =========================
 
-The sink figures come from a DC sweep of puncap_bias alone (the supply at which vds - vdsat of a pload sink crosses zero), and the trip from the whole chain with the supply falling from full to 1.3 V over 1 ms (extracted core). Over 20 mismatch seeds at each corner the DC sweep put the comparator's trip 21 mV or more above the sinks, and never above 1.508 V at ss and -40 C. The ramp bench now reads 0.005 to 0.097 % over the corners, with settle falling at 1.46 to 1.53 V of the ramp.
+The sink figures come from a DC sweep of puncap_bias alone (the supply at which vds - vdsat of a pload sink crosses zero), and the trip from the whole chain with the supply falling from full to 1.3 V over 1 ms (extracted core). Over 20 mismatch seeds at each corner the DC sweep put the comparator's trip 21 mV or more above the sinks, and never above 1.508 V at ss and -40 C. The ramp bench then read 0.005 to 0.097 % over the corners, with settle falling at 1.46 to 1.53 V of the ramp.
 
-Because the pulse now starts later in a 10 us ramp, the timing capacitor went from 10 to 9 gates. With 10, settle fell at 30.3 to 31.4 us. With 8, the output at ss_hot was still 0.74 % low 50 us after the start of the ramp, because the minimum nfet that bypasses pfol conducts weakly with the line near mid-supply at 1.62 V, and pfol was left short of pfol_raw when the pulse ended. With 9, settle falls at 28.2 to 29.2 us (startup bench) and that error is 0.32 % (scratch deck, extracted core).
+Because the pulse now starts later in a 10 us ramp, the timing capacitor went from 10 to 9 gates. With 10, settle fell at 30.3 to 31.4 us. With 8, the output at ss_hot was still 0.74 % low 50 us after the start of the ramp, because the minimum nfet that bypasses pfol conducts weakly with the line near mid-supply at 1.62 V, and pfol was left short of pfol_raw when the pulse ended. With 9, settle falls at 28.2 to 29.2 us (startup bench) and that error was 0.32 % (scratch deck, extracted core). An lvt pfet bypass beside that nfet later took it to 0.0045 % (note "pfol bypass at hot corners").

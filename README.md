@@ -1,10 +1,10 @@
 # puncap
 
-puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance, with 60 pF of cable and pad parasitic on the input node. A 7.5 pF MIM capacitor from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching: its 56 to 65 pF of gate capacitance (extracted, over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin)/Ca, as in section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS".
+puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance Ca, with 60 pF of cable and pad parasitic Cp on the input node. A 7.5 pF MIM capacitor Cf from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching. Its gate capacitance Cin = N Cgg (64 units of Cgg at the operating point, 48.6 to 52.7 pF over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin + Cw)/Ca, as in equation (17) of section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS". Cw is the wiring on the gate node (3.18 pF, drawn and estimated). The input_cap row measures the whole gate node of the drawn core at its operating point, Miller part and wiring included (57.1 to 71.0 pF).
 
-A Python model (`puncap/model.py`) evaluates equation (17) of that section with figures that the model bench takes from block `.noise` and `.ac` runs at each corner, and it gives the gain error, the band noise and the noise against input width. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, every figure at every corner with its source and run, and the main curves.
+A Python model (`puncap/model.py`) evaluates equations (17) to (20) from stated quantities: one unit's gm, capacitances and drain noise, N, Ca, Cp, Cf, Cw, and each other block's own noise from its own run at the same corner. It gives the gain error, the band noise and the noise against input width, and it is compared with the whole chain's `.noise` without taking anything from it. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, power-up and supply dips, every figure at every corner with its source and run, and the main curves.
 
-Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. The input core (puncap_input: the array, its dummies, its cascodes and Cf) is drawn by `layout/puncap_input.py`, and every full-chain bench simulates it from its extraction. The other blocks stay schematic, with estimated wire loads for the nets between them and the core.
+Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit/puncap_input.sp`, which `circuit/gen_input.py` types out because the array is 64 repeated units. The input core (puncap_input: the array, its dummies, its cascodes and Cf) is drawn by `layout/puncap_input.py`, and every full-chain bench simulates it from its extraction. The other six blocks (puncap_cascode_bias, puncap_load, puncap_feedback, puncap_follower, puncap_bias and puncap_settle) have no layout yet and are simulated from their schematics, with estimated wire loads for the nets between them and the core and an estimated junction for the follower's n-well on out.
 
 ## Block diagram
 
@@ -19,43 +19,78 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
                                            bias)              |                      |
                                                cascoded pfet load (pload, pcasc)   source (pfol)
 
- puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica
- puncap_cascode_bias: replica of four input units, 1 MOhm filter and 360 pF on ncg
+ puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica;
+              ready detector that holds ichg at vss while the references are out of saturation
+ puncap_cascode_bias: replica of four input units under a shift with an lvt limiter, 1 MOhm filter and 360 pF on ncg
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
-The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high after power-up, nfet switches short R and the three gate-line filter resistors, and an lvt pfet switch (driven by `settle_n`) shorts the cascode gate filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs. With a 10 us supply ramp the pulse ends 28.4 to 29.3 us after the ramp starts (the startup deck with a crossing measure added, run at each corner before the core was drawn; the pulse has not changed since), and the chain carries no signal before then.
+The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high, nfet switches short R and the three gate-line filter resistors, and lvt pfet switches (driven by `settle_n`) short the cascode gate filter and, beside its nfet, the pfol filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs, and a ready detector in puncap_bias (a replica of the pload reference with a current comparator) holds that capacitor at vss while the replica is out of saturation. The pulse therefore runs from the moment the bias lines' references are valid, on any supply ramp from 1 us to 10 ms, and it fires again after a supply dip that takes them out of saturation. With a 10 us supply ramp `settle` falls 28.2 to 29.2 us after the ramp starts at the five corners and 36.1 us at the slowest crossing, and the chain carries no signal before then.
 
 ## Results
 
-Every row of the specification at every corner, as the sign-off run inside the CI run on a clean clone at commit c85af80 gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's `build/signoff/puncap/spec/values.csv`. Source says which netlist of the input core the row's runs simulated, read from each run's cells file: every row comes from the extracted core with the other blocks on their schematics, and model_agreement compares the model with the whole chain's `.noise` on that netlist. Note that values.csv itself labels these rows schematic, because signoff calls a run schematic while any of its cells is (listed in `signoff/pending` as extracted_label). Noise figures come from `.noise` only. Mismatch rows use 20 fixed seeds at tt.
+Every row at every corner, as the sign-off run inside the CI run on a clean clone at commit 0aa5972 gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's values.csv. Source says which netlist of the input core the row's runs simulated, read from each run's cells file. Every full-chain row simulates the extracted input core with the other six blocks on their schematics, which is why values.csv labels these rows schematic (the design item extracted_label in `signoff/pending`, until every block is drawn). model_agreement compares the model with the whole chain's `.noise` on that netlist. Noise figures come from `.noise` only. The mismatch rows use 20 fixed seeds at tt, and power_up_mismatch 20 at ss_hot.
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_1mhz | ≤ 10 | nV/rtHz | extracted core | 7.133 met | 6.877 met | 8.286 met | 6.246 met | 7.52 met |
-| noise_band | ≤ 15 | uVrms | extracted core | 9.719 met | 9.394 met | 11.13 met | 8.67 met | 10.24 met |
-| gain | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.734 met | 4.66 met | 4.733 met | 6.788 met | 6.797 met |
-| flatness | ≤ 0.5 | dB | extracted core | 0.01515 met | 0.0244 met | 0.023 met | 0.006622 met | 0.006319 met |
-| hp_corner | ≤ 20 | kHz | extracted core | 3.919 met | 3.259 met | 3.027 met | 5.16 met | 4.784 met |
-| phase_margin | ≥ 50 | deg | extracted core | 67.14 met | 69.43 met | 67.49 met | 66.37 met | 65.69 met |
-| bias_settle | ≤ 10 | % | extracted core | 0.02288 met | 0.0699 met | 0.05236 met | 0.005198 met | 0.01432 met |
-| supply_current | ≤ 7 | mA | extracted core | 6.083 met |  |  |  |  |
-| input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 58.98 met | 57.99 met | 56.51 met | 62.91 met | 65.15 met |
-| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met |  |  |  |  |
-| tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.731 met | 4.651 met | 4.722 met | 6.785 met | 6.772 met |
-| model_agreement | ≤ 1.5 | dB | model against the extracted core | 0.00257 met | 0.002717 met | 0.002156 met | 0.003008 met | 0.00181 met |
-| bias_mismatch | ≤ 0.05 |  | extracted core | 0.01248 met, 20 samples |  |  |  |  |
-| out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.001681 met, 20 samples |  |  |  |  |
-| hd3 (stretch) | ≤ -60 | dBc | extracted core | -79.5 met |  |  |  |  |
-| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | extracted core | 7.133 **missed** |  |  |  |  |
-| gain_band_min | ≥ 4.5 | dB | extracted core | 5.728 met | 4.651 met | 4.726 met | 6.784 met | 6.794 met |
-| gain_band_max | ≤ 7.5 | dB | extracted core | 5.743 met | 4.676 met | 4.749 met | 6.79 met | 6.8 met |
-| tone_headroom | ≥ 0 | mV | extracted core | 102.2 met | 82.18 met | 121.9 met | 85.7 met | 49 met |
-| tone_headroom_low_supply, vdd=1.62 | ≥ 0 | mV | extracted core | 99.96 met |  |  | 81.52 met | 55.92 met |
+| noise_1mhz | ≤ 10 | nV/rtHz | extracted core | 7.132 met | 6.874 met | 8.29 met | 6.245 met | 7.612 met |
+| noise_band | ≤ 15 | uVrms | extracted core | 9.718 met | 9.391 met | 11.13 met | 8.668 met | 10.34 met |
+| gain | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.736 met | 4.664 met | 4.728 met | 6.793 met | 6.701 met |
+| flatness | ≤ 0.5 | dB | extracted core | 0.01409 met | 0.02357 met | 0.02144 met | 0.005899 met | 0.00425 met |
+| hp_corner | ≤ 20 | kHz | extracted core | 3.92 met | 3.26 met | 3.026 met | 5.163 met | 4.729 met |
+| phase_margin | ≥ 50 | deg | extracted core | 66.33 met | 68.81 met | 66.53 met | 65.65 met | 64.44 met |
+| bias_settle | ≤ 10 | % | extracted core | 0.02539 met | 0.07379 met | 0.05291 met | 0.006996 met | 0.01439 met |
+| supply_current | ≤ 7 | mA | extracted core | 6.093 met |  |  |  |  |
+| input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 58.78 met | 57.86 met | 57.13 met | 62.43 met | 70.95 met |
+| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.733 met |  |  |  |  |
+| tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.733 met | 4.651 met | 4.719 met | 6.791 met | 6.688 met |
+| model_agreement | ≤ 1.5 | dB | model against the extracted core | 0.0008731 met | 0.0002218 met | 0.001128 met | 0.0004774 met | 0.0002608 met |
+| bias_mismatch | ≤ 0.05 |  | extracted core | 0.012 met, sigma/mean of 20 samples |  |  |  |  |
+| out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.00189 met, sigma of 20 samples |  |  |  |  |
+| hd3 (stretch) | ≤ -60 | dBc | extracted core | -78.55 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | extracted core | 7.132 **missed** |  |  |  |  |
+| gain_band_min | ≥ 4.5 | dB | extracted core | 5.731 met | 4.656 met | 4.723 met | 6.789 met | 6.699 met |
+| gain_band_max | ≤ 7.5 | dB | extracted core | 5.745 met | 4.679 met | 4.744 met | 6.795 met | 6.703 met |
+| tone_headroom | ≥ 0 | mV | extracted core | 104.5 met | 85.15 met | 111.7 met | 89.9 met | 51.13 met |
+| tone_headroom_low_supply, vdd=1.62 | ≥ 0 | mV | extracted core | 102.3 met |  |  | 85.53 met | 50.6 met |
+| tone_level | ≥ 0.291 and ≤ 0.309 | V | extracted core | 0.2999 met | 0.2995 met | 0.2996 met | 0.3001 met | 0.2996 met |
+| tone_hd2 | ≤ -50 | dBc | extracted core | -70.91 met | -57.41 met | -65.62 met | -74.62 met | -53.57 met |
+| tone_hd3 | ≤ -62 | dBc | extracted core | -78.55 met | -67.02 met | -67.56 met | -85.89 met | -65.8 met |
+| supply_rejection | ≤ -33 | dB | extracted core | -38.74 met | -35.56 met | -37.94 met | -39.06 met | -39.26 met |
+| supply_rejection_emf | ≤ -38 | dB | extracted core | -44.48 met | -40.24 met | -42.69 met | -45.85 met | -45.96 met |
+| supply_current_corners | ≥ 3.5 and ≤ 10 | mA | extracted core | 6.093 met | 4.067 met | 6.22 met | 6.143 met | 8.908 met |
+| out_dc_level | ≥ 0.7 and ≤ 1.45 | V | extracted core | 1.066 met | 1.296 met | 0.9741 met | 1.147 met | 0.8315 met |
+| release | ≤ 40 | us | extracted core | 28.67 met | 28.24 met | 29.19 met | 28.51 met | 28.28 met |
+| power_up_recovery | ≤ 1 | % | extracted core | 0.006802 met | 0.007514 met | 0.004514 met | 0.006314 met | 0.006075 met |
+| power_up_mismatch | ≤ 1 | % | extracted core |  |  | 0.005293 met, worst of 20 samples |  |  |
+| ramp_recovery | ≤ 1 | % | extracted core | 0.01891 met | 0.004968 met | 0.104 met | 0.09235 met | 0.07116 met |
+| brownout_recovery | ≤ 1 | % | extracted core | 0.005676 met | 0.004814 met | 0.003221 met | 0.005965 met | 0.005341 met |
+| brownout_refire | ≥ 1 |  | extracted core | 1 met | 1 met | 1 met | 1 met | 1 met |
+| settle_level | ≤ 10 | mV | extracted core | 0.1456 met | 0.1264 met | 0.1814 met | 0.007628 met | 0.3168 met |
+| sink_load_room | ≥ 0 | mV | extracted core | 322.2 met | 153.9 met | 181.5 met | 469.5 met | 471.4 met |
+| sink_follower_room | ≥ 0 | mV | extracted core | 674.2 met | 413.8 met | 587.9 met | 772.8 met | 936.9 met |
+| sink_cascode_room | ≥ 0 | mV | extracted core | 611.7 met | 425.9 met | 342.5 met | 863 met | 762.3 met |
+| replica_room | ≥ 0 | mV | extracted core | 270.1 met | 117.3 met | 124.9 met | 423.2 met | 402.8 met |
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). The project's own rows are gain_band_min and gain_band_max (the gain over the whole band of 150 kHz to 1.7 MHz, which the gain row at 1 MHz does not bound), tone_headroom (the smallest vds - vdsat of the six devices below over the rated 0.3 Vpp output, at that corner's own bias current) and tone_headroom_low_supply (the same at 1.62 V at tt, ff_cold and ff_hot).
+The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). The rows from gain_band_min down are the project's own:
 
-The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB. The stage's finite loop gain in the band and the follower's loss into 10 kOhm take 0.36 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
+| Row | What it holds |
+|---|---|
+| gain_band_min, gain_band_max | The gain over the whole band of 150 kHz to 1.7 MHz, which the gain row at 1 MHz does not bound |
+| tone_headroom, tone_headroom_low_supply | The smallest vds - vdsat of the six devices below over the rated 0.3 Vpp output, at each corner's own bias current, and at 1.62 V at tt, ff_cold and ff_hot |
+| tone_level | The tone bench's output within 3 % of 0.3 Vpp, because the bench sizes its EMF from the gain at each corner |
+| tone_hd2, tone_hd3 | HD2 and HD3 at 0.3 Vpp and 1 MHz at every corner, bounded at the design's own figures (the specification's HD3 stretch row stands at tt) |
+| supply_rejection, supply_rejection_emf | The highest gain from vdd to the output over the band, direct and referred to the EMF |
+| supply_current_corners, out_dc_level | Supply current and output DC level at every corner, bounded at the design's own spread (the specification's 7 mA row stands at tt) |
+| release | The fall of `settle` after the start of a 10 us ramp, which the datasheet promises at 40 us |
+| power_up_recovery, power_up_mismatch | The output's error 50 us after the end of a 10 us ramp, at every corner and over 20 seeds at ss_hot |
+| ramp_recovery | The output's error 50 us after the end of a 1 ms supply ramp |
+| brownout_refire, brownout_recovery | After a 20 us dip of the supply to 0.5 V with 1 us edges, the pulse fires again and the output is within 1 % 50 us after the supply is back |
+| settle_level, sink_*_room, replica_room | `settle` at vss, and the bias block's reference sinks and the ready detector's replica in saturation, at the operating point |
+
+The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB and the stage's finite loop gain and the follower's loss into 10 kOhm take about 0.35 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
+
+HD2 and HD3 at the rated output miss the project's aim of -66 dBc at three corners. At ff_hot the input and its cascode share about 186 mV of room under `so`, and the cascode gate replica's shift limiter takes HD3 there from -61.0 to -65.8 dBc at the cost of the input's room (51 mV). At ss_cold the follower's source runs near the edge of saturation and gives -57.4 dBc of HD2. A follower three times as wide met the aim at ss_cold and tt but was not kept for its area (notes "Cascode gate at the hot corners" and "Follower second harmonic at ss_cold").
 
 ### Headroom
 
@@ -63,57 +98,59 @@ vds - vdsat in mV at the worse peak of the rated output, from the tone bench of 
 
 | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold at 1.62 V | ff_hot at 1.62 V | tt at 1.62 V |
 |---|---|---|---|---|---|---|---|---|
-| Input unit | 102 | 82 | 124 | 86 | 123 | 82 | 119 | 100 |
-| Input cascode | 198 | 330 | 122 | 259 | 49 | 264 | 56 | 201 |
-| Load | 145 | 105 | 170 | 133 | 185 | 90 | 137 | 123 |
-| Load cascode | 398 | 376 | 150 | 617 | 371 | 316 | 69 | 248 |
-| Follower | 856 | 1126 | 765 | 929 | 570 | 921 | 563 | 852 |
-| Follower source | 490 | 123 | 405 | 585 | 855 | 240 | 510 | 317 |
+| Input unit | 104 | 85 | 112 | 90 | 51 | 86 | 51 | 102 |
+| Input cascode | 190 | 305 | 113 | 268 | 138 | 273 | 141 | 193 |
+| Load | 145 | 104 | 168 | 133 | 185 | 92 | 141 | 123 |
+| Load cascode | 393 | 354 | 129 | 631 | 383 | 327 | 77 | 242 |
+| Follower | 851 | 1104 | 747 | 943 | 585 | 934 | 578 | 846 |
+| Follower source | 485 | 101 | 379 | 599 | 868 | 254 | 521 | 312 |
 
 ### Noise by block
 
-Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`make contributions`, extracted core, the same circuit as the sign-off run). Groups add in power.
+Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`make contributions` at commit 0aa5972, extracted core, the same circuit as the sign-off run). Groups add in power.
 
 | Group | tt 150 kHz | tt 1 MHz | ss_hot 150 kHz | ss_hot 1 MHz |
 |---|---|---|---|---|
-| Input array | 11.20 | 6.72 | 12.25 | 7.76 |
+| Input array | 11.20 | 6.72 | 12.23 | 7.75 |
 | Feedback resistor | 3.97 | 0.75 | 4.19 | 0.87 |
-| Load and its cascode | 2.53 | 2.08 | 3.02 | 2.54 |
-| Bias, its mirrors and line filters | 2.22 | 0.35 | 2.34 | 0.40 |
-| Input cascodes | 0.78 | 0.43 | 0.71 | 0.41 |
+| Load and its cascode | 2.52 | 2.07 | 3.04 | 2.56 |
+| Bias, its mirrors, line filters and ready detector | 2.21 | 0.35 | 2.35 | 0.40 |
+| Input cascodes | 0.77 | 0.42 | 0.78 | 0.45 |
 | Follower source | 0.65 | 0.58 | 0.79 | 0.72 |
 | Follower | 0.47 | 0.46 | 0.64 | 0.63 |
-| Replica and cascode gate filter | 0.16 | 0.02 | 0.15 | 0.02 |
+| Replica and cascode gate filter | 0.16 | 0.02 | 0.16 | 0.02 |
 
 ### Noise model
 
-`puncap/model.py` adds up, at the EMF, the input array's voltage noise times (Ca + Cp + Cf + Cin)/Ca (equation (17)) and the other blocks' noise, each referred through the node admittances, and gives the closed-loop gain from Ca/Cf, the loop gain and the follower's loss. The model bench (`puncap/model_bench.py`, decks in `bench/model/`) first runs the whole chain's `.op`, `.ac` and `.noise`, then biases each block at that operating point and runs it alone: one input unit (gm, Cgg, and its drain noise fitted as 4kT gamma gm plus K/f^af, at the chain's gate voltage and at eleven steps around it for the width curve), one cascode, the drawn core with each port driven in turn, the feedback resistor, the load, the follower into the rated load, and the bias lines with the blocks that they drive. No device figure is typed in. `tools/results_table.py --model` typed the table below from the model.json files of the same sign-off run as the results table (extracted core).
+The model bench (`puncap/model_bench.py`, decks in `bench/model/`) first runs the whole chain's `.op`, which biases every block deck, and the chain's `.ac` and `.noise`, which are used for the comparison alone. Each block then runs on its own: one input unit (gm, gds, Cgg, Cgd and its drain noise fitted as 4kT gamma gm plus K/f^af, at the chain's gate voltage and at steps around it for the width curve), one cascode (its two-port and channel noise), the MIM units alone (Cf), the feedback resistor (fitted as a uniform RC line), the load, the follower into the rated load, and the bias lines with the blocks that they drive. Cw and the core's other wiring capacitors are read from the extracted netlist. No device figure is typed in. The model solves the gate node, the units' drain node and `so` for each source. The drawn core run with each port driven is printed beside the model's figures as a bookkeeping check only. `tools/results_table.py --model` typed the table below from the model.json files of the same sign-off run as the results table (extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band noise, model (uVrms) | 9.717 | 9.392 | 11.130 | 8.667 | 10.240 |
-| Band noise, chain .noise (uVrms) | 9.720 | 9.395 | 11.133 | 8.670 | 10.242 |
-| Difference (dB) | 0.0026 | 0.0027 | 0.0022 | 0.0030 | 0.0018 |
-| Noise at 1 MHz, model (nV/rtHz) | 7.130 | 6.874 | 8.283 | 6.243 | 7.518 |
-| Noise at 1 MHz, chain .noise (nV/rtHz) | 7.133 | 6.877 | 8.286 | 6.246 | 7.520 |
-| Gain at 1 MHz, model (dB) | 5.773 | 4.703 | 4.766 | 6.838 | 6.840 |
-| Gain at 1 MHz, chain .ac (dB) | 5.734 | 4.660 | 4.733 | 6.788 | 6.797 |
-| Model gain against 20 log(Ca/Cf) (dB) | -0.232 | -0.301 | -0.238 | -0.227 | -0.216 |
-| Loop gain at 1 MHz (dB) | 34.4 | 32.9 | 33.5 | 35.2 | 35.0 |
-| gamma of one unit | 1.72 | 1.49 | 1.81 | 1.58 | 1.90 |
-| Flicker corner of one unit (kHz) | 800 | 952 | 560 | 1298 | 731 |
-| Cin, the units alone (pF) | 50.2 | 51.7 | 48.4 | 52.9 | 49.5 |
-| Gate node on chip beyond Cin and Cf (pF) | 3.25 | 3.25 | 3.25 | 3.24 | 3.24 |
-| Cf (pF) | 7.51 | 8.43 | 8.43 | 6.65 | 6.66 |
-| Thermal optimum, (Ca + Cp + Cf)/3 (pF) | 28.6 | 28.9 | 28.9 | 28.3 | 28.3 |
-| Cin of least band noise (pF) | 43.7 | 43.5 | 38.6 | 48.0 | 43.1 |
-| Units of least band noise | 55.1 | 53.1 | 50.3 | 57.7 | 55.3 |
+| Band noise, model (uVrms) | 9.718 | 9.392 | 11.134 | 8.668 | 10.345 |
+| Band noise, chain .noise (uVrms) | 9.719 | 9.392 | 11.136 | 8.669 | 10.345 |
+| Difference (dB) | 0.0009 | 0.0002 | 0.0011 | 0.0005 | 0.0003 |
+| Noise at 1 MHz, model (nV/rtHz) | 7.131 | 6.874 | 8.288 | 6.243 | 7.610 |
+| Noise at 1 MHz, chain .noise (nV/rtHz) | 7.132 | 6.874 | 8.290 | 6.245 | 7.612 |
+| Gain at 1 MHz, model (dB) | 5.742 | 4.669 | 4.733 | 6.800 | 6.713 |
+| Gain at 1 MHz, chain .ac (dB) | 5.736 | 4.664 | 4.728 | 6.793 | 6.701 |
+| Model gain against 20 log(Ca/Cf) (dB) | -0.278 | -0.351 | -0.287 | -0.286 | -0.373 |
+| Loop gain at 1 MHz (dB) | 34.1 | 32.6 | 33.1 | 34.8 | 32.9 |
+| gamma of one unit | 1.72 | 1.49 | 1.81 | 1.58 | 1.85 |
+| Flicker corner of one unit (kHz) | 801 | 953 | 557 | 1302 | 687 |
+| Cin = N Cgg (pF) | 50.1 | 51.6 | 48.6 | 52.7 | 51.6 |
+| Cw, wiring on the gate node (pF) | 3.18 | 3.18 | 3.18 | 3.18 | 3.18 |
+| Resistor and bypass on the gate node (pF) | 0.09 | 0.12 | 0.12 | 0.07 | 0.07 |
+| Cf (pF) | 7.50 | 8.42 | 8.42 | 6.63 | 6.63 |
+| Noise gain (Ca + Cp + Cf + Cin + Cw)/Ca | 9.061 | 9.221 | 9.019 | 9.173 | 9.098 |
+| Thermal optimum, a third of the rest of the gate node (pF) | 28.6 | 28.9 | 28.9 | 28.3 | 28.3 |
+| Cin of least band noise (pF) | 43.7 | 43.7 | 39.3 | 47.9 | 44.2 |
+| Units of least band noise | 55.2 | 53.5 | 51.0 | 57.8 | 54.0 |
 
-The model's band noise lies within 0.003 dB of the chain's at every corner. Its gain reads 0.03 to 0.05 dB above the chain's, mainly because the input deck holds the cascode gate still (note "Model and the input's drain node"). The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 48 to 53 pF, which costs 0.01 to 0.05 dB of band noise. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)): the points lie within 0.02 dB of the curve, and the lowest is at 56 units.
+The model's band noise lies within 0.0011 dB of the chain's at every corner, and its gain 0.005 to 0.012 dB above the chain's. The agreement is close because every term is solved on the same small-signal network that the chain holds, from its blocks' own runs, and it is not built in: scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain from 9.06 to 9.73 and the band noise from 9.718 to 10.407 uVrms (`python3 -m puncap.model_bench --again FOLDER --cgg-scale 1.2` on the tt model run of the same sign-off run), and tests/test_model.py checks the model against a three-node network with a known answer (note "Model agreement by construction"). The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 49 to 53 pF. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)).
 
 ### Crossings
 
-Each bench ran once, outside CI, at the four crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0033 dB of the chain's band noise. The misses are all in rows that the specification states at tt alone: the supply current reaches 8.27 mA at ff, 105 C, 1.62 V, HD3 is -57.6 to -57.9 dBc at two crossings, and the noise at 1 MHz exceeds the stretch goal at the hot ones.
+Each bench ran once, outside CI, at the five crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low; ss, -40 C, 1.98 V with res and cap high). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0011 dB of the chain's band noise. `settle` falls at 35.1 and 36.1 us at the two cold, high-supply crossings, inside the release row's 40 us. The project row tone_hd3 is missed at ss, -40 C, 1.62 V with res and cap low (-60.6 dBc, listed in `signoff/pending`). The other misses are in rows that the specification states at tt alone: the supply current reaches 8.29 mA at ff, 105 C, 1.62 V and 8.22 mA at ss, 105 C, 1.62 V with res low, and the noise at 1 MHz exceeds the stretch goal at the hot crossings.
 
 ### Planted faults
 
@@ -122,7 +159,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the tree, 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/dead_startup.patch` | The start-up device's gate tied to vss, so the beta multiplier can stay at zero current | bias_settle |
-| `tests/faults/short_feedback_resistor.patch` | Eight of the ten feedback resistor units with both ends on one node (5.0 to about 1 MOhm). In a scratch copy the model bench read 10.136 uVrms of band noise at tt against 9.717, from the resistor's term | hp_corner: 25.9 kHz at ff_cold and 19.7 kHz at tt in a scratch copy (limit 20) |
+| `tests/faults/short_feedback_resistor.patch` | Eight of the ten feedback resistor units with both ends on one node (5.0 to about 1 MOhm). In a scratch copy the model bench read 10.134 uVrms of band noise at tt against 9.719, from the resistor's term | hp_corner |
 | `tests/faults/open_drain.patch` (layout) | A drain strip of every input row left off its rail | LVS of puncap_input |
 
 ## Layout
@@ -131,9 +168,9 @@ Each planted fault is a patch that `signoff run` applies to a copy of the tree, 
 
 The core is 376.0 by 135.6 um (signoff's figure puncap_input.area_um2 = 50,971 um²). Eight input rows of 224 fingers (8 units of 28 at W = 5 um, L = 1 um) share one continuous diffusion each, in one orientation, with two dummy fingers at each row end and a p-tap strip under every row. The four cascode rows of 200 fingers sit above them, and one vss guard ring holds both. The dn, ncg and so trunks run on met3 at the left. At the right the gate trunk runs beside a vss trunk, and beyond that the four Cf units stand in a column, their top plates reached by met4 bridges over the vss trunk. Each top plate is contacted at one corner only, because Magic counts met4 over the met3 bottom plate as coupling to fb (an extraction of a variant with a full met4 cover added 310 fF).
 
-`signoff run signoff/puncap_input.toml` checks the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `circuit/puncap_input.sp`, the input_cap row on the extraction at all five corners, and the planted layout fault (`tests/faults/open_drain.patch`, a drain strip of every row left off its rail), which LVS catches. It ended SIGNOFF PASS in the last CI run. The extraction (capacitance only) puts 2.05 pF from the gate net to vss, 1.7 fF to fb, none to so and 620 fF to dn. The gate-dn part adds input capacitance but almost no gain error, because dn is the cascode's low-impedance source.
+`signoff run signoff/puncap_input.toml` checks the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `circuit/puncap_input.sp`, the input_cap row on the extraction at all five corners, and the planted layout fault, which LVS catches. The review of the drawn core found that this DRC runs no antenna or density rules, so the core has not been checked against them. The extraction is capacitance only, so no rail drop or gate resistance reaches a bench (findings L1 to L5 in doc/design_review.rst, open). It puts 2.05 pF from the gate net to vss, 1.7 fF to fb, none to so and 620 fF to dn.
 
-Magic extracts each finger as its own transistor (2,624), which took a tone run from 20 s to 8.5 minutes. `make extract` therefore gathers the fingers into the schematic's 88 units with `layout/merge_fingers.py`, keeping every extracted capacitor, and signoff/puncap.toml simulates that netlist. At tt it reads 7.1076 nV/rtHz and 67.00 degrees against 7.1047 and 66.99 on the per-finger netlist, with the same gain.
+Magic extracts each finger as its own transistor (2,624), which took a tone run from 20 s to 8.5 minutes. `make extract` therefore gathers the fingers into the schematic's 88 units with `layout/merge_fingers.py`, keeping every extracted capacitor, and signoff/puncap.toml simulates that netlist. At tt it read 7.1076 nV/rtHz and 67.00 degrees against 7.1047 and 66.99 on the per-finger netlist, with the same gain, before the cascode gate replica changed.
 
 ## Using it
 
@@ -153,13 +190,13 @@ The project was built and signed off with these tools, which must be on the mach
 
 | Command | What it does |
 |---|---|
-| `make` | Draws and extracts the core, then runs every bench at tt and prints its figures and the rows it judges. |
+| `make` | Draws and extracts the core, then runs every bench at tt (ac, noise, loop, startup, ramp, brownout, tone, psrr, incap, dc and model) and prints its figures and the rows it judges. |
 | `make test` | Runs the Python tests, then `signoff run` on each configuration in `signoff/`. |
 | `make gds` | Writes `build/gds/puncap_input.gds` from `layout/puncap_input.py`. |
 | `make extract` | Extracts the core and writes `build/extracted/puncap_input_merged.spice`. |
 | `make layout-png` | Redraws `doc/puncap_input_layout.png` from the GDS. |
-| `make crossings` | Runs every bench once at the four crossings and rewrites doc/crossings.rst (outside CI, about 5 minutes). |
-| `make width` | Runs the model bench on the schematics at nine input unit counts (24 to 128) at tt and rewrites doc/width.rst and doc/width.png with the whole chain's `.noise` against the model's width curve (outside CI, about 20 s). |
+| `make crossings` | Runs every bench once at the five crossings and rewrites doc/crossings.rst (outside CI, about 20 minutes, two runs at a time). |
+| `make width` | Runs the model bench on the schematics at nine input unit counts (24 to 128) at tt and rewrites doc/width.rst and doc/width.png with the whole chain's `.noise` against the model's width curve (outside CI). |
 | `make datasheet` | Redraws the datasheet's curves and rewrites doc/datasheet_figures.rst from the sign-off run in `build/signoff/puncap/spec` (`RUN=folder` for another run's spec folder). |
 | `make contributions` | Prints the noise of each block referred to the EMF at tt and ss_hot. |
 | `make tables` | Writes the device tables (gm/ID, fT, VGS, VDsat, gamma, flicker at 150 kHz and 1 MHz) to `build/tables/`. |
@@ -173,19 +210,19 @@ The project was built and signed off with these tools, which must be on the mach
 | puncap | vdd vss in out | puncap_core with so and fb joined |
 | puncap_core | vdd vss in out so fb | The blocks and their estimated wire loads. The loop bench breaks it between so and fb. |
 | puncap_input | gate so fb ncg vss | The drawn core: 64 input units in eight rows with two dummy fingers at each row end, 8 cascodes, and Cf |
-| puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (four input units at 80 uA under a res_high_po shift), its 1 MOhm filter with 360 pF of decoupling, and the filter's bypass switch |
+| puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (four input units at 80 uA under a res_high_po shift of 6 and 4 squares, with an lvt pfet limiter across the 6), its 1 MOhm filter with 360 pF of decoupling, and the filter's bypass switch |
 | puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load (4 units) with an lvt cascode (8 units) |
 | puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
-| puncap_follower | vdd vss so out pfol | 32 pfet_01v8_lvt follower units (body on out) and their 0.8 mA source |
-| puncap_bias | vdd vss settle pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica and three filtered gate lines |
-| puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor charged by ichg |
+| puncap_follower | vdd vss so out pfol | 32 pfet_01v8_lvt follower units (body on out), the estimated junction of their n-well, and their 0.8 mA source |
+| puncap_bias | vdd vss settle settle_n pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica, three filtered gate lines with their bypass switches, and the ready detector that holds ichg at vss |
+| puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor (about 68 pF) charged by ichg |
 
-Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, and puncap_settle takes ichg from the bias and gives settle_n.
+Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, puncap_settle takes ichg from the bias and gives settle_n, and puncap_bias takes settle_n for the pfol line's pfet bypass.
 
 ## Open items
 
-`signoff/pending` lists what is not met. It holds the stretch row noise_1mhz_typical, with its best figure and three attempts, and one tool item: values.csv labels the extracted core's rows schematic. Every part that the specification asks for is built. doc/design_review.rst holds the review findings and how each is covered. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds the stretch row noise_1mhz_typical, with its best figure and three attempts, the distortion aim of -66 dBc at every corner and the tone_hd3 miss at one crossing, each with its attempts, and the design item extracted_label (six blocks have no layout yet). doc/design_review.rst holds the review findings and how each is covered; the layout findings L1 to L5 and the planned work's P2 to P5 are open. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit c85af80, with an empty HOME, took 171 s of wall time on an 8-core machine (its CPU time was not measured) and ended with SIGNOFF PASS for puncap, with both planted circuit faults caught, and SIGNOFF PASS for puncap_input. The results, headroom and model tables above were typed out again from that run and are the same as those of the sign-off run in the work tree before it.
+`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 0aa5972, with an empty HOME, took 478 s of wall time (36.7 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ended with SIGNOFF PASS for puncap (36 items, with both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
