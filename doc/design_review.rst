@@ -297,7 +297,7 @@ The figures in the failing cases were measured in the reviewers' runs on a clean
      - serious
      - On a 1 ms supply ramp the pulse ended mid-ramp (vdd 0.84 V at tt, 0.99 V at ss_cold), and 50 us after the ramp the output was 351 mV (tt) and 772 mV (ss_cold) from its operating point.
      - A ready detector in puncap_bias (a replica of the pload reference and a current comparator) holds the timing capacitor at vss while the replica is out of saturation, so the pulse runs from the moment the references are valid (note "Power-on pulse on a slow supply ramp").
-     - ramp bench (1 ms), row ramp_recovery, every corner: 0.005 to 0.104 % (limit 1 %). Ramps of 1 us, 100 us and 10 ms run once: 0.002 to 0.146 % (note "Power-on pulse over dips and ramps"). Crossings: 0.045 to 0.197 %.
+     - ramp bench (1 ms), row ramp_recovery, every corner: 0.005 to 0.104 % (limit 1 %). Ramps of 1 us, 100 us and 10 ms run once: 0.002 to 0.146 % (note "Power-on pulse over dips and ramps"). Crossings: 0.046 to 0.198 %.
    * - S3
      - serious
      - After a 20 us dip to 0.5 V at ss_cold, settle did not fire again (ichg held 0.75 V), and the stage carried 6 uA instead of 3.4 mA 20 us later.

@@ -150,7 +150,7 @@ The model's band noise lies within 0.0011 dB of the chain's at every corner, and
 
 ### Crossings
 
-Each bench ran once, outside CI, at the five crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low; ss, -40 C, 1.98 V with res and cap high). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0011 dB of the chain's band noise. `settle` falls at 35.1 and 36.1 us at the two cold, high-supply crossings, inside the release row's 40 us. The project row tone_hd3 is missed at ss, -40 C, 1.62 V with res and cap low (-60.6 dBc, listed in `signoff/pending`). The other misses are in rows that the specification states at tt alone: the supply current reaches 8.29 mA at ff, 105 C, 1.62 V and 8.22 mA at ss, 105 C, 1.62 V with res low, and the noise at 1 MHz exceeds the stretch goal at the hot crossings.
+Each bench ran once, outside CI, at the five crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low; ss, -40 C, 1.98 V with res and cap high). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0011 dB of the chain's band noise. `settle` falls at 35.1 and 36.1 us at the two cold, high-supply crossings, inside the release row's 40 us. The project row tone_hd3 is missed at ss, -40 C, 1.62 V with res and cap low (-60.6 dBc, listed in `signoff/pending`). The other misses are in rows that the specification states at tt alone: the supply current reaches 8.29 mA at ff, 105 C, 1.62 V and 8.26 mA at ss, 105 C, 1.62 V with res low, and the noise at 1 MHz exceeds the stretch goal at the hot crossings.
 
 ### Planted faults
 
