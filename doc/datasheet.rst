@@ -111,7 +111,7 @@ Noise model
 
 Equation (17) of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS" (section 4.2) states that, for a capacitive source, the equivalent input noise voltage is the core amplifier's own input noise voltage multiplied by the capacitive noise gain. In puncap's symbols that gain is (Ca + Cp + Cf + Cin + Cw)/Ca, where Cin = N Cgg is the gate capacitance of the N input units at the operating point and Cw is the wiring on the gate node (the drawn core's capacitors on the gate net and the estimated wire to the feedback resistor). A wider input lowers the amplifier's own noise voltage but raises the factor, which gives an optimum at a fixed current: Cin of a third of the rest of the node for thermal noise and Cin equal to it for flicker noise (equations (18) and (20)).
 
-The Python model (``puncap/model.py``) evaluates this from stated quantities and never from the whole chain's answer. The array's noise is (4kT gamma gm + K/f^af)/(N gm²) from one unit's fit, and every other source (the cascodes, the load, the feedback resistor as a distributed RC line, the bias lines, the follower and its source) comes from its own block run, referred to the EMF through the three signal nodes: the gate node, the units' drain node and the stage output. The Miller part of the units' gate-drain capacitance follows from the drain node's gain, which the cascodes' own gm and gds set. The closed-loop gain comes from Ca/Cf, the loop gain from the stage's gm and output admittance, and the follower's loss. Scaling the unit's Cgg by 1.2 raises the model's band noise by 0.60 dB at tt, where equation (17) alone, with the other terms scaled alike, predicts 0.61 dB.
+The Python model (``puncap/model.py``) evaluates this from stated quantities and never from the whole chain's answer. The array's noise is (4kT gamma gm + K/f^af)/(N gm²) from one unit's fit, and every other source (the cascodes, the load, the feedback resistor as a distributed RC line, the bias lines, the follower and its source) comes from its own block run, referred to the EMF through the three signal nodes: the gate node, the units' drain node and the stage output. The Miller part of the units' gate-drain capacitance follows from the drain node's gain, which the cascodes' own gm and gds set. The closed-loop gain comes from Ca/Cf, the loop gain from the stage's gm and output admittance, and the follower's loss. Scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain of equation (17) from 9.06 to 9.73 (+0.62 dB) and the model's band noise from 9.718 to 10.407 uVrms (+0.60 dB), which is less because the feedback resistor's current noise does not scale with the noise gain (the tt model run of the sign-off run named below, evaluated again with ``--cgg-scale 1.2``).
 
 The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you design) takes every parameter from block runs at the same corner, biased from the whole chain's operating point:
 
