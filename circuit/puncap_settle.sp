@@ -5,10 +5,10 @@
 * timing capacitor, 9 nfet gates of 900 um^2 (about 68 pF in inversion) on ichg
 * The bias holds ichg at vss until its reference sinks are saturated, so the pulse runs from that moment. With
 * 1 uA of ichg, settle falls 19 to 21 us later, 28.2 to 29.2 us after the start of a 10 us ramp (startup bench,
-* every corner). The lines and the cascode gates settle through their bypasses meanwhile. The slowest is pfol at
-* ss and 105 C, whose minimum nfet bypass conducts weakly with the line near mid-supply: 50 us after the start of
-* the ramp the output is 0.32 % low with 9 gates, 0.74 % with 8 (scratch 10 us ramp deck, extracted
-* core). With 10 gates settle fell at up to 31.4 us.
+* every corner). The lines and the cascode gates settle through their bypasses meanwhile. The slowest was pfol at
+* ss and 105 C while it had only its minimum nfet bypass: 50 us after the start of the ramp the output was 0.32 %
+* low with 9 gates and 0.74 % with 8 (scratch 10 us ramp deck, extracted core). With its pfet bypass beside the
+* nfet it is 0.0045 % (startup bench). With 10 gates settle fell at up to 31.4 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58

@@ -26,13 +26,13 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Supply ramp of 10 us from 0 V
      - ``settle`` falls 28.2 to 29.2 us after the start of the ramp at the five corners, and 36.1 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
    * - Supply ramp of 1 us to 10 ms
-     - ``settle`` falls 19 to 22 us after the supply passes the detector's trip (1.43 to 1.51 V). The output is within 1 % of its DC level 50 us after the ramp ends (row ramp_recovery for 1 ms; 1 us, 100 us and 10 ms ramps were run once, note "Power-on pulse over dips and ramps").
+     - ``settle`` falls about 20 us after the supply passes the detector's trip, which lies at 1.43 to 1.51 V on a slowly falling supply (whole chain, extracted core, note "Power-on pulse on a slow supply ramp"). The output is within 1 % of its DC level 50 us after the ramp ends (row ramp_recovery for 1 ms; 1 us, 100 us and 10 ms ramps were run once, note "Power-on pulse over dips and ramps").
    * - Dip below the trip, 2 us or longer, to any level down to 0 V
      - The pulse fires again when the supply comes back and ``settle`` falls about 20 us later. The output is within 1 % of its DC level 50 us after the supply is back (rows brownout_refire and brownout_recovery for a 20 us dip to 0.5 V).
    * - Dip that stays above the trip
-     - No pulse. The output stays within 1 % of its DC level (0.03 to 0.11 % for a dip to 20 mV above the trip, at ss_cold and ff_hot).
+     - No pulse. The output stays within 1 % of its DC level (0.03 to 0.11 % for a dip to 20 mV above the trip, at ss_cold and ff_hot, note "Power-on pulse over dips and ramps").
 
-The trip follows the bias lines' own reference sinks over the corners, 25 to 45 mV above the supply at which the first of them leaves saturation, so it stays below the 1.62 V minimum supply at every corner. Hold the supply inside its range while the output is in use: a supply that rests between the trip and 1.62 V is outside the operating conditions.
+The trip follows the bias lines' own reference sinks over the corners, 25 to 45 mV above the supply at which the first of them leaves saturation (same note as the trip), so it stays below the 1.62 V minimum supply at every corner. Hold the supply inside its range while the output is in use: a supply that rests between the trip and 1.62 V is outside the operating conditions.
 
 Pins
 ----
