@@ -15,7 +15,10 @@
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
-PYTHON ?= python3
+# Every Python step runs in the virtual environment that tools/setup.sh makes, the benches' scripts too.
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 BENCHES := ac noise loop startup ramp brownout tone psrr incap dc model
 CONFIGS := $(wildcard signoff/*.toml)
@@ -38,8 +41,10 @@ typical: $(SETUP) extract
 contributions: $(SETUP) extract
 	@set -e; for corner in tt ss_hot; do $(SIGNOFF) sim signoff/puncap.toml contrib --corner $$corner; done
 
-input:
+input: $(SETUP)
 	$(PYTHON) circuit/gen_input.py
+
+gds tables: $(SETUP)
 
 crossings: $(SETUP) extract
 

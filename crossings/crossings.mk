@@ -2,7 +2,7 @@
 
 CROSSINGS_HOME := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 CROSSINGS_BENCHES := ac noise loop startup ramp brownout tone psrr incap dc model
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python3
 SIGNOFF ?= signoff
 
 .PHONY: crossings

@@ -1,6 +1,6 @@
 # puncap_input layout
 
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python3
 SIGNOFF ?= signoff
 
 # Keep the default goal of the Makefile that includes this one, which would otherwise become gds.

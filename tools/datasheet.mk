@@ -1,7 +1,7 @@
 # Datasheet curves and tables
 
 DATASHEET_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python3
 RUN ?= build/signoff/puncap/spec
 COMMIT ?= HEAD
 

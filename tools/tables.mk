@@ -1,7 +1,7 @@
 # Device tables
 
 TABLES_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python3
 
 .PHONY: tables
 tables:

@@ -2,7 +2,7 @@
 
 WIDTH_TOOLS := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 WIDTH_UNITS := 24 32 40 48 56 64 80 96 128
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python3
 SIGNOFF ?= signoff
 
 .PHONY: width

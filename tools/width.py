@@ -90,7 +90,7 @@ def configuration(units, folder, corner):
         "",
         "[[bench]]",
         'name = "model"',
-        'command = "python3 -m puncap.model_bench"',
+        'command = "build/venv/bin/python3 -m puncap.model_bench"',
         f"cell = {cells}",
     ]
     return "\n".join(lines) + "\n"
