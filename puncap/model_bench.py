@@ -34,6 +34,17 @@ OPERATING_POINT = {
 }
 BLOCK_DECKS = ["unit", "cascode", "capacitor", "feedback", "load", "follower", "bias", "input"]
 
+# the drawn core's own runs against the model's sums of its blocks
+CONSISTENCY_PAIRS = [
+    ("core_gate_pf", "model_core_gate_pf"),
+    ("core_drain_gain", "model_drain_gain"),
+    ("core_gm_ms", "model_gm_ms"),
+    ("core_gout_us", "model_gout_us"),
+]
+PAIR_TOLERANCE = 0.005
+NOISE_RATIOS = ["core_noise_ratio", "resistor_noise_ratio"]
+NOISE_RATIO_RANGE = (0.99, 1.01)
+
 # where each of the core's capacitors goes in the model, by the nets it joins once vss and ncg are ground
 # and fb is so, which puncap joins
 GROUND_NETS = {"vss", "ncg", "0", "gnd"}
@@ -242,6 +253,25 @@ def checks(stage, measured):
     }
 
 
+def inconsistencies(check):
+    """The pairs and noise ratios of check that differ by more than the bench allows, as sentences."""
+    found = []
+    for core, predicted in CONSISTENCY_PAIRS:
+        measured, model_value = check[core], check[predicted]
+        if not (np.isfinite(measured) and np.isfinite(model_value)) or measured == 0:
+            found.append(f"{core} = {measured:.6g} against {predicted} = {model_value:.6g} cannot be compared")
+            continue
+        difference = model_value / measured - 1
+        if abs(difference) > PAIR_TOLERANCE:
+            found.append(f"{predicted} = {model_value:.6g} differs from {core} = {measured:.6g} "
+                         f"by {100 * difference:+.2f} %")
+    low, high = NOISE_RATIO_RANGE
+    for name in NOISE_RATIOS:
+        if not low <= check[name] <= high:
+            found.append(f"{name} = {check[name]:.6g} lies outside {low} to {high}")
+    return found
+
+
 def figures_of(stage, sweep, check, chain):
     band = stage.band_noise(*BAND)
     optimum, optimum_noise = model.optimum_units(stage, sweep, *BAND)
@@ -357,8 +387,12 @@ def simulate(folder, header, netlist, temperature):
     return evaluate(folder)
 
 
-def evaluate(folder, cgg_scale=1.0, units=None):
-    """The model from the block runs in folder against the chain's runs, optionally with Cgg scaled or N changed."""
+def evaluate(folder, cgg_scale=1.0, units=None, judge=True):
+    """The model from the block runs in folder against the chain's runs, optionally with Cgg scaled or N changed.
+
+    With judge set, a model that disagrees with the drawn core's own runs is an error, because then a block
+    deck and the core describe different circuits and the agreement with the chain proves nothing.
+    """
     progress("model")
     stage, sweep, measured = blocks.read_stage(folder)
     if cgg_scale != 1.0:
@@ -367,8 +401,16 @@ def evaluate(folder, cgg_scale=1.0, units=None):
     if units is not None:
         stage = stage.with_units(units, sweep)
     chain = chain_figures(folder)
-    figures = figures_of(stage, sweep, checks(stage, measured), chain)
+    check = checks(stage, measured)
+    figures = figures_of(stage, sweep, check, chain)
     check_finite(figures)
+
+    # hold the blocks to the drawn core
+    found = inconsistencies(check)
+    if found and judge:
+        raise BenchError("the model's blocks disagree with the drawn core's own runs: " + "; ".join(found))
+    for sentence in found:
+        progress(f"not judged: {sentence}")
     return stage, sweep, chain, figures
 
 
@@ -385,7 +427,9 @@ def main(arguments=None):
 
     try:
         if options.again is not None:
-            stage, sweep, chain, figures = evaluate(options.again, options.cgg_scale, options.units)
+            changed = options.cgg_scale != 1.0 or options.units is not None
+            stage, sweep, chain, figures = evaluate(options.again, options.cgg_scale, options.units,
+                                                    judge=not changed)
         else:
             try:
                 folder = pathlib.Path(os.environ["SIGNOFF_DIR"])

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import pathlib
 import shutil
 import subprocess
 import sys
@@ -564,3 +565,112 @@ def test_what_if_needs_an_earlier_run(cases):
                             text=True, cwd=cases.parent.parent)
     assert result.returncode == 2
     assert "need --again" in result.stderr
+
+
+# the drawn core's own runs against the model's sums
+
+def consistent_check():
+    return {"core_gate_pf": 65.02, "model_core_gate_pf": 65.02, "core_drain_gain": -0.9533,
+            "model_drain_gain": -0.9533, "core_gm_ms": 93.27, "model_gm_ms": 93.27, "core_gout_us": 10.255,
+            "model_gout_us": 10.255, "core_noise_ratio": 1.0, "resistor_noise_ratio": 0.9999}
+
+
+def test_consistent_pairs_pass():
+    assert model_bench.inconsistencies(consistent_check()) == []
+
+
+@pytest.mark.parametrize("pair", model_bench.CONSISTENCY_PAIRS)
+@pytest.mark.parametrize("factor, caught", [(1.004, False), (0.996, False), (1.006, True), (0.994, True),
+                                            (2.0, True), (0.5, True)])
+def test_pair_apart_by_more_than_half_a_percent_fails(pair, factor, caught):
+    check = consistent_check()
+    check[pair[1]] *= factor
+    found = model_bench.inconsistencies(check)
+    assert bool(found) == caught
+    if caught:
+        assert pair[0] in found[0] and pair[1] in found[0]
+
+
+@pytest.mark.parametrize("pair", model_bench.CONSISTENCY_PAIRS)
+def test_core_figure_moved_alone_fails(pair):
+    check = consistent_check()
+    check[pair[0]] *= 1.2
+    assert len(model_bench.inconsistencies(check)) == 1
+
+
+@pytest.mark.parametrize("name", model_bench.NOISE_RATIOS)
+@pytest.mark.parametrize("ratio, caught", [(1.009, False), (0.991, False), (1.011, True), (0.989, True),
+                                           (2.0, True), (0.5, True)])
+def test_noise_ratio_outside_its_range_fails(name, ratio, caught):
+    check = consistent_check()
+    check[name] = ratio
+    assert bool(model_bench.inconsistencies(check)) == caught
+
+
+def test_pair_that_cannot_be_compared_fails():
+    check = consistent_check()
+    check["core_gm_ms"] = float("nan")
+    assert "cannot be compared" in model_bench.inconsistencies(check)[0]
+
+
+# a unit deck that gains 0.2 Cgg on its gate
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    """One model bench run at tt on the schematics, through signoff."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    out = tmp_path_factory.mktemp("model_run")
+    print("model run: signoff sim model at tt on the schematics")
+    result = subprocess.run(["signoff", "sim", "signoff/puncap.toml", "model", "--corner", "tt", "--schematic",
+                             "-j", "1", "--out", str(out)], capture_output=True, text=True, cwd=root, timeout=600)
+    folder = out / "spec" / "model" / "tt"
+    assert result.returncode == 0 and (folder / "unit.raw").exists(), result.stdout + result.stderr
+    return folder
+
+
+def rerun_unit(source, target, extra=None):
+    """Copy a model run and run its unit deck again, with an extra element on the unit's gate."""
+    shutil.copytree(source, target)
+    root = pathlib.Path(__file__).resolve().parent.parent
+    shutil.copyfile(root / ".spiceinit", target / ".spiceinit")
+    deck = (target / "unit.sp").read_text()
+    instance = "xunit drain gate 0 0 input_unit\n"
+    assert instance in deck
+    if extra is not None:
+        deck = deck.replace(instance, instance + extra + "\n")
+    (target / "unit.sp").write_text(deck)
+    for stale in target.glob("unit*.raw"):
+        stale.unlink()
+    subprocess.run(["ngspice", "-b", "unit.sp"], cwd=target, capture_output=True, check=True, timeout=600)
+    return target
+
+
+def test_unit_deck_with_more_gate_capacitance_moves_the_noise_by_equation_17(model_run, tmp_path):
+    base = rerun_unit(model_run, tmp_path / "base")
+    stage, _, _, _ = model_bench.evaluate(base)
+    extra = 0.2 * stage.unit.cgg
+    changed = rerun_unit(model_run, tmp_path / "changed", f"cextra gate 0 {extra:.6g}")
+
+    # the drawn core did not change, so the bench must refuse the model
+    with pytest.raises(model_bench.BenchError, match="model_core_gate_pf .* differs from core_gate_pf"):
+        model_bench.evaluate(changed)
+    grown, _, _, _ = model_bench.evaluate(changed, judge=False)
+    assert grown.unit.cgg == pytest.approx(1.2 * stage.unit.cgg, rel=1e-3)
+
+    # equation (17): noise referred to the stage's input scales with (Ca + Cp + Cf + Cin + Cw) / Ca
+    rest = stage.c_source
+    ratio = (rest + stage.units * (stage.unit.cgg + extra)) / (rest + stage.units * stage.unit.cgg)
+    expected_input_db = 20 * np.log10(ratio)
+    moved_input_db = 20 * np.log10(grown.band_noise(F_LO, F_HI, names=INPUT) / stage.band_noise(F_LO, F_HI, names=INPUT))
+    assert moved_input_db == pytest.approx(expected_input_db, abs=0.005)
+
+    # the whole band: the resistor's current into the gate and the output's own terms do not scale
+    unscaled = ["resistor", "follower", "source", "output_load", "bias_follower"]
+    power = {name: stage.band_noise(F_LO, F_HI, names=[name]) ** 2 for name in stage.terms()}
+    assert set(unscaled) <= set(power)
+    expected = sum(value * (1 if name in unscaled else ratio ** 2) for name, value in power.items())
+    expected_db = 10 * np.log10(expected / sum(power.values()))
+    moved_db = 20 * np.log10(grown.band_noise(F_LO, F_HI) / stage.band_noise(F_LO, F_HI))
+    print(f"band noise moved {moved_db:+.4f} dB, equation (17) gives {expected_db:+.4f} dB")
+    assert 0.3 < expected_db < 1.0
+    assert moved_db == pytest.approx(expected_db, abs=0.02)
