@@ -48,8 +48,8 @@ def input_comments(units):
     if units == UNITS:
         return [
             "* 5 mA over 8960 um at l=1 is 0.56 uA/um, gm/ID 18.9 and 95 mS at tt (the L=1 table gives gm/ID 20 at 0.40 uA/um",
-            "* and gamma 1.7). Cin, 64 times one unit's Cgg at the operating point, is 50.2 pF at tt and 48.4 to 52.9 pF",
-            "* over the corners (the model bench's unit runs on the extracted core), inside the 27.5 to 82.5 pF of the noise",
+            "* and gamma 1.7). Cin, 64 times one unit's Cgg at the operating point, is 50.1 pF at tt and 48.6 to 52.7 pF",
+            "* over the corners (incap bench and the model bench, extracted core), inside the 27.5 to 82.5 pF of the noise",
             "* match. The gate node's wiring Cw is 3.2 pF beside it (2.7 pF drawn, 0.5 pF estimated to the resistor).",
         ]
 
