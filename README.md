@@ -184,7 +184,7 @@ The project was built and signed off with these tools, which must be on the mach
 | netgen | 1.5.321 | opencircuitdesign.com/netgen |
 | KLayout | 0.30.8, with its Python module | klayout.de (the kit's DRC deck runs in it) |
 | signoff | 1.6c | The sign-off command of this project's build machines, installed under /opt/signoff with the command on PATH. It is not part of this repository and is not on a package registry. |
-| GNU make, patch, Python | make 4.4, Python 3.11 | Your distribution. `tools/setup.sh` installs patch and make from Debian where they are missing, and the Python packages of `requirements.txt` (numpy, scipy, matplotlib, gdstk, pytest) from PyPI. |
+| GNU make, patch, Python | make 4.4, Python 3.11 or 3.13 | Your distribution. `tools/setup.sh` installs patch, make and python3-venv from Debian where they are missing, makes a virtual environment in `build/venv` from the first python3 on PATH, and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, gdstk, pytest) into it from PyPI. A distribution's own python3 refuses pip outside a virtual environment, so every Python step runs from `build/venv`, the benches' scripts in `signoff/puncap.toml` included. |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `make` and `make test` run `tools/setup.sh` first.
 
@@ -225,4 +225,4 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Continuous integration
 
-`.ci/run` installs make and patch from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 0aa5972, with an empty HOME, took 478 s of wall time (36.7 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ended with SIGNOFF PASS for puncap (36 items, with both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
+`.ci/run` installs make, patch and python3-venv from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 0aa5972, with an empty HOME, took 478 s of wall time (36.7 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ended with SIGNOFF PASS for puncap (36 items, with both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
