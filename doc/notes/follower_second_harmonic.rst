@@ -58,3 +58,5 @@ Attempt 3, source 16 units          -57.7       not run     not run     not run
 3. The 32 units with the source doubled to 16 units of w=400 l=1 (reference 240/1 um), so that it runs at half the current density. HD2 at ss_cold moved only from -57.3 to -57.7 dBc, and the tone gain at ss_cold fell to 4.642 dB, below the 4.65 dB aim of the gain margin.
 
 None was kept. Attempt 2 reaches the aim at ss_cold and tt, each by less than 1 dB, but makes ss_hot worse, leaves the worst corner (ff_hot, -53.3 dBc, set by the input cascode's room) where it was, and triples the follower's gate area to about 72,000 um² with a well of about 0.11 mm², which the whole IP's area aim of 0.20 mm² cannot carry. The follower therefore stays at 32 units with its estimated well, and the aim stays open in signoff/pending. A lower second harmonic at ss_hot needs the stage itself, whose own is -63.2 dBc there.
+
+The follower was later resized to 64 units of w=504 l=1.15 in 3 um fingers, which gives the source its room at ss_cold and at the crossing ss, -40 C, 1.62 V with res and cap low without a loss of gain (note "Follower distortion at the low-resistor crossing"). HD2 at ss_cold is now -67.8 dBc.
