@@ -66,10 +66,12 @@ xref_fol pfol_raw pfol_raw vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34
 * pcasc replica: the core current (10 uA) through a level shift and a copy of the load's cascode
 * pcasc = vdd - 10 uA x 46 kOhm - VSG_cascode, so the load keeps VSD = 0.46 V against its VDsat of 0.34 V
 * at tt and the cascode keeps the rest of the top headroom. The shift scales as 1/R of the core, as the
-* load's overdrive does. The copy (8 um at l=0.5, body on vdd) runs at the cascode's 1.25 uA/um.
+* load's overdrive does. The copy (20 um at l=0.5, body on vdd) runs below the cascode's 0.63 uA/um, which keeps so
+* at ss and -40 C at or below its level before the level shift in puncap_feedback. At 16 um the load's drain sat
+* 2 mV lower and so 0.014 mV higher at ss, -40 C, 1.62 V with res low.
 xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
-xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * bias ready detector, 9.7 uA at tt
 * A copy of the pload reference at 5 uA: the sink runs at the reference sinks' 0.2 uA/um and the pfet at the

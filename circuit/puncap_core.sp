@@ -5,7 +5,7 @@
 * signal path
 xinput in so fb ncg vss puncap_input
 xload vdd so pload pcasc puncap_load
-xfeedback in fb settle vss puncap_feedback
+xfeedback in fb settle iref vss puncap_feedback
 xfollower vdd vss so out pfol puncap_follower
 
 * bias and power-on pulse

@@ -4,10 +4,12 @@
 .include operating_point.spice
 
 * resistor held at the chain's operating point
-xfeedback gate fb settle 0 puncap_feedback
+xfeedback gate fb settle iref 0 puncap_feedback
 vgate gate 0 dc {v_gate}
 vfb fb 0 dc {v_so}
 vsettle settle 0 dc {v_settle}
+* iref at the cascode gate's level, which its filter passes at DC
+viref iref 0 dc {v_ncg}
 
 * current into the gate node as the noise output, 1 V per A
 hsense sense 0 vgate 1
