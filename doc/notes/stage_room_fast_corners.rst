@@ -77,6 +77,23 @@ ff_hot at 1.62 V   6.693      0.2994     -66.2      -65.6      65     207      1
 
 HD2 at ff_hot meets the -60 dBc aim, and HD3 at ff_hot and 1.62 V keeps 3.6 dB against the -62 dBc row instead of 0.8 dB. The two new project rows tone_hd2_low_supply and tone_hd3_low_supply hold HD2 at -50 dBc and HD3 at -62 dBc at ff_cold and ff_hot at 1.62 V. At ss_cold, where the step is zero, so reads 2 uV and at the crossing ss, -40 C, 1.62 V with res low 15 uV below its level before the change (scratch ``.op`` of the dc deck), so the follower's source loses no room there.
 
+The other benches read the following after the change (``signoff sim``, extracted core, with 20 seeds where a row asks for them), with the figures before the change in parentheses.
+
+==================================  ==================  ==================  ==================  ==================  ==================
+Row                                 tt                  ss_cold             ss_hot              ff_cold             ff_hot
+==================================  ==================  ==================  ==================  ==================  ==================
+gain (dB)                           5.734 (5.736)       4.659 (4.664)       4.730 (4.728)       6.790 (6.793)       6.753 (6.701)
+noise_1mhz (nV/rtHz)                7.133 (7.132)       6.875 (6.874)       8.290 (8.29)        6.245 (6.245)       7.572 (7.612)
+noise_band (uVrms)                  9.719 (9.718)       9.392 (9.391)       11.13 (11.13)       8.668 (8.668)       10.30 (10.34)
+phase_margin (deg)                  67.50 (66.33)       69.84 (68.81)       67.75 (66.53)       66.84 (65.65)       65.74 (64.44)
+supply_rejection (dB)               -37.72 (-38.74)     -35.07 (-35.56)     -37.07 (-37.94)     -38.07 (-39.06)     -37.78 (-39.26)
+model_agreement (dB)                0.0010 (0.0009)     0.0001 (0.0002)     0.0019 (0.0011)     0.0006 (0.0005)     0.0090 (0.0003)
+out_dc_level (V)                    1.067 (1.066)       1.296 (1.296)       0.989 (0.974)       1.147 (1.147)       0.919 (0.832)
+supply_current_corners (mA)         6.091 (6.093)       4.065 (4.067)       6.217 (6.22)        6.142 (6.143)       8.902 (8.908)
+==================================  ==================  ==================  ==================  ==================  ==================
+
+At ff_hot the model's band noise lies 0.01 uVrms below the chain's, because its feedback deck holds so and so does not see the part of the sink's noise that the block puts on so.
+
 Attempts not kept
 -----------------
 
