@@ -19,7 +19,7 @@ SPOT = 1e6
 RUNS = {
     "cascode": [AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT],
     "capacitor": [AC_PLOT, AC_PLOT],
-    "feedback": [AC_PLOT, AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT],
+    "feedback": [AC_PLOT, AC_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT, NOISE_PLOT],
     "load": [AC_PLOT, NOISE_PLOT],
     "follower": [AC_PLOT, NOISE_PLOT],
     "bias": [OP_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT, NOISE_PLOT, NOISE_PLOT],
@@ -31,7 +31,8 @@ UNIT_RUN = [OP_PLOT, AC_PLOT, AC_PLOT, NOISE_PLOT]
 DEVICE_GROUPS = {
     "input": [("input_core", "xinput.xmin"), ("input_core", "xinput.xin")],
     "load": [("load", "xload.xld"), ("load_cascode", "xload.xlc")],
-    "feedback": [("resistor", "xfeedback.")],
+    "feedback": [("level_shift", "xfeedback.xrb"), ("level_shift", "xfeedback.xrf"), ("resistor", "xfeedback.xr"),
+                 ("resistor", "xfeedback.xshift"), ("resistor", "xfeedback.xbypass"), ("level_shift", "xfeedback.")],
     "follower": [("follower", "xfollower.xfol"), ("source", "xfollower.xsrc"), ("output_load", "rl")],
     "bias": [("bias", "xbias."), ("bias", "xcascode."), ("bias", "xsettle.")],
 }
@@ -237,8 +238,13 @@ def read_capacitor(folder, grid):
 
 
 def read_resistor(folder, grid):
-    """The resistor line and its switch, the fit's misfit, and the block's own noise current into the gate."""
-    gate_run, fb_run, gate_low, fb_low, spectrum = block_plots(folder, "feedback", RUNS["feedback"])
+    """The resistor line and its switch, the fit's misfit, the line's own noise current into the gate, and the level
+    shift's noise currents into the gate and into so.
+
+    The shift resistor is in series with the line, so its noise belongs to the line's 4kT/R. The shift's sink and
+    its bias reach both ends from one node, so their two currents are taken as fully correlated.
+    """
+    gate_run, fb_run, gate_low, fb_low, spectrum, spectrum_so = block_plots(folder, "feedback", RUNS["feedback"])
     for plot in (gate_run, fb_run, spectrum):
         frequency_of(plot, "feedback", grid)
     low_frequency = float(frequency_of(gate_low, "feedback")[0])
@@ -246,7 +252,11 @@ def read_resistor(folder, grid):
                     [into(gate_low, "feedback", "vfb")[0], into(fb_low, "feedback", "vfb")[0]]])
     transfer = into(fb_run, "feedback", "vgate")
     resistor, misfit = fit_resistor(low_frequency, low, grid, transfer)
-    return resistor, misfit, grouped_power(spectrum, "feedback")["resistor"]
+    into_gate, into_so = grouped_power(spectrum, "feedback"), grouped_power(spectrum_so, "feedback")
+    if "resistor" not in into_gate:
+        raise BlockRunError("feedback", "its noise run holds no contribution of the feedback resistor")
+    shift = (into_gate.get("level_shift", 0.0 * grid), into_so.get("level_shift", 0.0 * grid))
+    return resistor, misfit, into_gate["resistor"], shift
 
 
 def read_wiring(params, c_top=0.0, c_bottom=0.0):
@@ -282,7 +292,7 @@ def read_stage(folder):
     grid = frequency_of(load[0], "load")
     cascode = read_cascode(folder, cascodes_count, grid)
     c_feedback, c_top, c_bottom = read_capacitor(folder, grid)
-    resistor, resistor_misfit, resistor_noise = read_resistor(folder, grid)
+    resistor, resistor_misfit, resistor_noise, shift_noise = read_resistor(folder, grid)
     wiring = read_wiring(params, c_top, c_bottom)
 
     # load, follower and bias lines
@@ -325,6 +335,7 @@ def read_stage(folder):
         y_ncg=y_ncg,
         noise_so={"load": load_noise["load"], "load_cascode": load_noise["load_cascode"], "bias": bias_so["bias"]},
         noise_ncg={"cascode_gate": bias_ncg["bias"]},
+        noise_gate_so={"level_shift": shift_noise},
         noise_out={"follower": follower_noise["follower"], "source": follower_noise["source"],
                    "output_load": follower_noise["output_load"], "bias_follower": bias_out["bias"]},
     )

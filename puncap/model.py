@@ -302,7 +302,8 @@ class Stage:
     joins. Ca, Cp and Cf in F. y_so is so's load without the core and the feedback network (the
     load, the follower's input and the bias lines, free to move), follower is the follower's gain
     into the rated load. The noise dicts hold power densities: currents into so in A^2/Hz,
-    voltages on the cascode gate ncg and at the output in V^2/Hz.
+    voltages on the cascode gate ncg and at the output in V^2/Hz, and pairs of fully correlated currents
+    drawn from the gate node and from so in A^2/Hz.
     """
 
     temperature: float
@@ -321,6 +322,7 @@ class Stage:
     noise_so: dict = field(default_factory=dict)
     noise_ncg: dict = field(default_factory=dict)
     noise_out: dict = field(default_factory=dict)
+    noise_gate_so: dict = field(default_factory=dict)
 
     def __post_init__(self):
         stated = {"Ca": self.c_antenna, "Cp": self.c_cable, "Cf": self.c_feedback, "Cgg": self.unit.cgg,
@@ -523,6 +525,11 @@ class Stage:
         into_gate, into_fb, cross = self.resistor.noise(omega, self.temperature)
         result["resistor"] = (np.abs(z_gate) ** 2 * into_gate + np.abs(z_so) ** 2 * into_fb
                               + 2 * np.real(z_gate * np.conj(z_so)) * cross)
+
+        # one source drawing from the gate node and from so at once, both currents in A^2/Hz
+        for name, (gate_power, so_power) in self.noise_gate_so.items():
+            result[name] = (np.abs(z_gate) ** 2 * gate_power + np.abs(z_so) ** 2 * so_power
+                            + 2 * np.real(z_gate * np.conj(z_so)) * np.sqrt(gate_power * so_power))
 
         # load and the bias lines into so, then the follower and its source at the output
         for name, current in self.noise_so.items():

@@ -567,6 +567,21 @@ def test_what_if_needs_an_earlier_run(cases):
     assert "need --again" in result.stderr
 
 
+# a source drawing from the gate node and from so at once
+
+@pytest.mark.parametrize("into_gate, into_so", [(1e-28, 0.0), (0.0, 4e-24), (1e-28, 4e-24), (4e-24, 1e-28)])
+def test_source_at_both_ends_adds_as_one_current(figures, into_gate, into_so):
+    stage = make_stage(figures)
+    gate_power = np.full(len(FREQUENCY), into_gate)
+    so_power = np.full(len(FREQUENCY), into_so)
+    shifted = replace(stage, noise_gate_so={"level_shift": (gate_power, so_power)})
+    z_gate, _, z_so = stage.referral()
+    expected = np.abs(z_gate * np.sqrt(into_gate) + z_so * np.sqrt(into_so)) ** 2
+    assert shifted.terms()["level_shift"] == pytest.approx(expected, rel=1e-9)
+    others = {name: value for name, value in shifted.terms().items() if name != "level_shift"}
+    assert set(others) == set(stage.terms())
+
+
 # the drawn core's own runs against the model's sums
 
 def consistent_check():

@@ -11,8 +11,9 @@ vsettle settle 0 dc {v_settle}
 * iref at the cascode gate's level, which its filter passes at DC
 viref iref 0 dc {v_ncg}
 
-* current into the gate node as the noise output, 1 V per A
+* currents into the gate node and into so as the noise outputs, 1 V per A
 hsense sense 0 vgate 1
+hsense_so sense_so 0 vfb 1
 
 .control
 set num_threads=1
@@ -43,6 +44,12 @@ write feedback.raw i(vfb) i(vgate)
 alter vfb ac = 0
 alter vgate ac = 1
 noise v(sense) vgate dec 20 100k 10meg 1
+setplot previous
+write feedback.raw all
+
+* current noise into so
+* The level shift's sink pulls its noise from both ends, mostly from so through the shift resistor.
+noise v(sense_so) vgate dec 20 100k 10meg 1
 setplot previous
 write feedback.raw all
 .endc
