@@ -2,8 +2,10 @@
 
 import math
 
-# (group, block instance, device prefix); an empty prefix takes the rest of the block
-# The extracted core's units are xmin1 and xmcas1 after the merge, and x0, x1 and so on before it.
+# (group, block instance, device prefix); a prefix takes that device or its numbered copies, and an empty
+# prefix takes the rest of the block
+# The extracted core's units are xmin1 and xmcas1 after the merge, and x0, x1 and so on before it. The shift
+# resistor is in series with the feedback resistor, so it counts with it, and the shift's sink and bias apart.
 GROUPS = [
     ("input", "xinput", "xin"),
     ("input", "xinput", "xmin"),
@@ -13,7 +15,10 @@ GROUPS = [
     ("replica", "xcascode", ""),
     ("load", "xload", "xld"),
     ("load_cascode", "xload", "xlc"),
-    ("resistor", "xfeedback", ""),
+    ("resistor", "xfeedback", "xr"),
+    ("resistor", "xfeedback", "xshift"),
+    ("resistor", "xfeedback", "xbypass"),
+    ("level_shift", "xfeedback", ""),
     ("follower", "xfollower", "xfol"),
     ("source", "xfollower", "xsrc"),
     ("bias", "xbias", ""),
@@ -50,7 +55,8 @@ def group_of(name):
     block = parts[index + 1] if index + 1 < len(parts) else ""
     device = parts[index + 2] if index + 2 < len(parts) else ""
     for group, group_block, prefix in GROUPS:
-        if block == group_block and device.startswith(prefix) and (prefix == "" or device[len(prefix):].isdigit()):
+        rest = device[len(prefix):]
+        if block == group_block and device.startswith(prefix) and (prefix == "" or rest == "" or rest.isdigit()):
             return group
     return "other"
 

@@ -33,6 +33,10 @@ def test_groups_by_block_and_prefix():
     assert group_of("onoise.m.xdut.xcore.xload.xlc2.msky130_fd_pr__pfet_01v8_lvt") == "load_cascode"
     assert group_of("onoise.m.xdut.xcore.xfollower.xsrc3.msky130_fd_pr__pfet_01v8") == "source"
     assert group_of(RESISTOR) == "resistor"
+    assert group_of("onoise.r.xdut.xcore.xfeedback.xshift.rbody") == "resistor"
+    assert group_of("onoise.r.xdut.xcore.xfeedback.xrb2.rbody") == "level_shift"
+    assert group_of("onoise.m.xdut.xcore.xfeedback.xsink.msky130_fd_pr__nfet_01v8") == "level_shift"
+    assert group_of("onoise.m.xdut.xcore.xfeedback.xsinkx.msky130_fd_pr__nfet_01v8") == "level_shift"
     assert group_of(BENCH) == "bench"
 
 
