@@ -23,8 +23,9 @@ xdegeneration ns vss vss sky130_fd_pr__res_high_po w=1 l=21.5
 
 * start-up
 * With no current in the core, start is pulled to vdd and the kick nfet pulls pgate down, which
-* drives current into the core. Once the core runs, the sense nfet (half the diode, 5 uA)
-* outsinks the three long pullups (under 1 uA at ff and -40 C) and start falls to vss, so the kick draws nothing.
+* drives current into the core. Once the core runs, the sense nfet (half the diode) outsinks the three long
+* pullups and start falls to vss, so the kick draws nothing. The sense nfet then sits in triode and carries only
+* the pullups' 0.28 (ss_cold) to 0.88 uA (ff_cold), from the operating point at the five corners.
 * The pullups are 0.5 um wide because the kit's pfet_01v8 bin for W = 1 um, L = 6 to 8 um has a negative
 * Pclm at ss, which ngspice rejects when model checks are on.
 xpullup3 pu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -71,19 +72,40 @@ xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
 xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* bias ready detector, 9.7 uA at tt
-* A copy of the pload reference at 5 uA: the sink runs at the reference sinks' 0.2 uA/um and the pfet at the
-* reference's current per square (w=5 l=6 at 5 uA against w=20 l=2 at 50 uA), so it leaves saturation with them
-* at every corner. l=6 rather than 5 lifts its VSG, so ready falls at 1.44 to 1.52 V of supply, 31 to 57 mV
-* above the point where the pload sinks leave saturation (1.41 to 1.46 V, the first of the three sinks to go),
-* and the replica keeps 117 mV of vds - vdsat at ss and 1.62 V (DC sweeps of this block at the five corners).
-* With mismatch on, 20 seeds a corner kept the trip 21 mV or more above the sinks and at 1.51 V or less at ss_cold.
-xrep_sink rep ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
-xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias ready detector, 12 uA at tt
+* A copy of the pload reference at 5 uA: the sink runs at the reference sinks' current per square and the pfet
+* near the reference's (w=14 l=12 at 5 uA against w=20 l=2 at 50 uA), so it leaves saturation with them at every
+* corner. Both have four to six times the area of the first w=25 l=2 and w=5 l=6 pair, whose mismatch moved the
+* release at ss_cold from 1.50 V to above 1.62 V over 20 seeds (trip bench). With these the 20 seeds stay within
+* 1.52 to 1.56 V. The pfet is 14 rather than 10 um wide because its threshold is higher at l=12, and w=10 put the
+* release at 1.59 V at ss_cold.
+* The sink is 20 fingers of 2.5 um, so that the comparator below takes 18 of them.
+xrep_sink rep_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12 nf=3 ad=4.06 as=4.06 pd=29.74 ps=29.74
 
-* compare the replica's current with 4 of its 5 sink fingers
-xready_up ready rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* take headroom from the replica until ichg is released
+* 11 squares (3.5 kOhm) under the replica pfet take 19 to 26 mV of its drain voltage until released rises and
+* the nfet shorts them, so the rising trip sits above the falling one. The drop follows the core current, which
+* is PTAT, so this half of the hysteresis is largest hot.
+xrep_margin rep rep_drain vss sky130_fd_pr__res_high_po w=1 l=11
+xrep_bypass rep released rep_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* compare the replica's current with 9 of its 10 sink parts
+* ichg is released with the replica at 90 % of its own sink's current, at 1.46 to 1.56 V of supply, and clamped
+* again 23 to 27 mV lower (trip bench, five corners). The clamp stays 27 mV or more above the point where the pload
+* sinks leave saturation, which is closest at the hot corners.
+xready_up ready rep vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12 nf=3 ad=4.06 as=4.06 pd=29.74 ps=29.74
+xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=45 l=4 nf=18 ad=13.05 as=13.05 pd=100.44 ps=100.44
+
+* add about 1 % of the replica's current onto ready while ichg is released
+* Four w=0.42 l=20 pfets in series with a fifth as the switch, the longest the kit bins. This half of the
+* hysteresis is largest cold, against the resistor's, so the sum stays between 23 and 27 mV at the five corners.
+* With the first sizes the resistor alone gave 20 to 29 mV, and three of the stack's pfets alone 11 to 24 mV.
+xready_hys1 hys1 rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hys2 hys2 rep hys1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hys3 hys3 rep hys2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hys4 hys4 rep hys3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_switch ready hold hys4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold ichg at vss while ready is low
 * The pulse then restarts from zero once the sinks are back. Nothing drives the discharge below about 1 V, so
@@ -93,6 +115,12 @@ xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=
 xhold_n hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge ichg hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffer the release for the hysteresis
+* Near the trip ready moves slowly and hold can sag halfway for a microsecond on supply ripple, so the hysteresis
+* switches on this second inverter, and the trip and ripple benches mark the release with it.
+xreleased_n released hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreleased_p released hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-line filters
 * 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.

@@ -2,13 +2,16 @@
 
 .subckt puncap_settle vdd vss ichg settle settle_n
 
-* timing capacitor, 9 nfet gates of 900 um^2 (about 68 pF in inversion) on ichg
+* timing capacitor, 9 nfet gates of 900 um^2 on ichg
+* The gates hold about 68 pF in inversion, but ichg only takes them from vss to the first inverter's switching
+* point (0.59 to 0.81 V), mostly below threshold, so the pulse sees 26 (ss_cold) to 42 pF (ff_hot) on average:
+* the charge that ichg delivers from its release to that point, over the swing (10 us ramp, five corners).
 * The bias holds ichg at vss until its reference sinks are saturated, so the pulse runs from that moment. With
-* 1 uA of ichg, settle falls 19 to 21 us later, 28.2 to 29.2 us after the start of a 10 us ramp (startup bench,
-* every corner). The lines and the cascode gates settle through their bypasses meanwhile. The slowest was pfol at
-* ss and 105 C while it had only its minimum nfet bypass: 50 us after the start of the ramp the output was 0.32 %
-* low with 9 gates and 0.74 % with 8 (scratch 10 us ramp deck, extracted core). With its pfet bypass beside the
-* nfet it is 0.0045 % (startup bench). With 10 gates settle fell at up to 31.4 us.
+* 0.8 to 1.6 uA of ichg, settle falls 19 to 21 us later, 28.5 to 29.5 us after the start of a 10 us ramp (startup
+* bench, every corner). The lines and the cascode gates settle through their bypasses meanwhile. The slowest was
+* pfol at ss and 105 C while it had only its minimum nfet bypass: 50 us after the start of the ramp the output was
+* 0.32 % low with 9 gates and 0.74 % with 8 (scratch 10 us ramp deck, extracted core). With its pfet bypass beside
+* the nfet it is 0.0045 % (startup bench). With 10 gates settle fell at up to 31.4 us.
 xct1 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct2 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xct3 vss ichg vss vss sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
