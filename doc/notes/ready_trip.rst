@@ -15,6 +15,8 @@ ff_hot     1.513            1.486          26.7
 
 Over 20 mismatch seeds at ss_cold (``signoff sim signoff/puncap.toml trip --corner ss_cold --samples 20``) the release lies between 1.517 and 1.562 V (sigma 11 mV), the clamp between 1.496 and 1.534 V, and the hysteresis between 20.7 and 28.0 mV. The rows ready_release and ready_release_mismatch hold the release at 1.59 V or less, 30 mV under the lowest rated supply, and ready_hysteresis and ready_hysteresis_mismatch hold the hysteresis within 20 to 30 mV. The clamp stays 27 mV or more above the supply at which the pload sinks leave saturation (1.41 to 1.46 V).
 
+At the five crossings the release lies between 1.511 and 1.585 V and the hysteresis between 22.1 and 26.6 mV (trip bench with ``crossings/puncap_crossings.toml``). The release is highest at ss, -40 C, 1.62 V with res and cap low, where 20 seeds put it between 1.568 and 1.611 V, only 9 mV under the supply. The crossings are outside the sign-off corners, but a replica pfet with a lower VSG would buy margin there at the cost of the margin above the sinks at ss_hot (28 mV for the clamp).
+
 The earlier comparator took 4 of 5 sink fingers and had no hysteresis. ichg was released at 1.475 to 1.509 V, with the replica near 80 % of its current, and the load current was 9.7 % low at tt when settle fell after a 1 ms ramp. On a 5 ms ramp with 20 mV peak-to-peak of 100 kHz ripple its hold node fell 6 times at ss_cold before it stayed low, although settle fell only once (ripple bench on the earlier circuit, scratch run).
 
 Attempts
