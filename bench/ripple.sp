@@ -5,7 +5,7 @@
 .include circuit/puncap_feedback.sp
 
 * 5 ms supply ramp with 20 mV peak-to-peak of 100 kHz ripple
-* The ramp climbs 3.6 mV or less in one period of the ripple, so the supply crosses each trip several times.
+* The ramp climbs 4 mV or less in one period of the ripple, so the supply crosses each trip several times.
 vramp ramp 0 dc {vdd} pwl(0 0 5m {vdd})
 vripple vdd ramp dc 0 sin(0 10m 100k)
 
