@@ -20,7 +20,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
-BENCHES := ac noise loop startup ramp brownout tone psrr incap dc model
+BENCHES := ac noise loop startup ramp brownout trip ripple tone psrr incap dc model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

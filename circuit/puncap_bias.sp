@@ -133,16 +133,19 @@ xreleased_p released hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58
 * The gates sit in inversion at every corner (VSG of 0.9 V or more on every line).
 * A minimum nfet across each filter resistor shorts it while settle is high, so the lines are
 * at their operating point when settle falls.
-xfl1 pload_raw fl1 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl2 fl1 fl2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl3 fl2 fl3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl4 fl3 fl4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl5 fl4 fl5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl6 fl5 fl6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl7 fl6 fl7 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl8 fl7 fl8 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl9 fl8 fl9 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfl10 fl9 pload vss sky130_fd_pr__res_high_po w=0.35 l=400
+* The resistors sit over an n-well on vdd, so their body capacitance ties each line to the rail that its gates
+* reference. With the body on vss, supply rejection at ss and -40 C, the worst corner, was 0.8 dB worse (-35.8
+* against -36.5 dB, psrr bench).
+xfl1 pload_raw fl1 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl2 fl1 fl2 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl3 fl2 fl3 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl4 fl3 fl4 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl5 fl4 fl5 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl6 fl5 fl6 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl7 fl6 fl7 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl8 fl7 fl8 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl9 fl8 fl9 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfl10 fl9 pload vdd sky130_fd_pr__res_high_po w=0.35 l=400
 xcl1 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl2 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl3 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
@@ -153,16 +156,16 @@ xcl7 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 
 xcl8 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbl pload_raw settle pload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xff1 pfol_raw ff1 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff2 ff1 ff2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff3 ff2 ff3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff4 ff3 ff4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff5 ff4 ff5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff6 ff5 ff6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff7 ff6 ff7 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff8 ff7 ff8 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff9 ff8 ff9 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xff10 ff9 pfol vss sky130_fd_pr__res_high_po w=0.35 l=400
+xff1 pfol_raw ff1 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff2 ff1 ff2 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff3 ff2 ff3 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff4 ff3 ff4 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff5 ff4 ff5 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff6 ff5 ff6 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff7 ff6 ff7 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff8 ff7 ff8 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff9 ff8 ff9 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xff10 ff9 pfol vdd sky130_fd_pr__res_high_po w=0.35 l=400
 xcf1 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcf2 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcf3 vdd pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
@@ -202,16 +205,16 @@ xbf pfol_raw settle pfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * 50 us after the ramp. The pfet sees the line's own 0.68 V or more of VSG and takes over there.
 xbf_p pfol_raw settle_n pfol vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xfc1 pcasc_raw fc1 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc2 fc1 fc2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc3 fc2 fc3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc4 fc3 fc4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc5 fc4 fc5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc6 fc5 fc6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc7 fc6 fc7 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc8 fc7 fc8 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc9 fc8 fc9 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xfc10 fc9 pcasc vss sky130_fd_pr__res_high_po w=0.35 l=400
+xfc1 pcasc_raw fc1 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc2 fc1 fc2 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc3 fc2 fc3 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc4 fc3 fc4 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc5 fc4 fc5 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc6 fc5 fc6 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc7 fc6 fc7 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc8 fc7 fc8 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc9 fc8 fc9 vdd sky130_fd_pr__res_high_po w=0.35 l=400
+xfc10 fc9 pcasc vdd sky130_fd_pr__res_high_po w=0.35 l=400
 xcc1 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcc2 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcc3 vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8

@@ -1,7 +1,7 @@
 # Crossing runs
 
 CROSSINGS_HOME := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
-CROSSINGS_BENCHES := ac noise loop startup ramp brownout tone psrr incap dc model
+CROSSINGS_BENCHES := ac noise loop startup ramp brownout trip ripple tone psrr incap dc model
 PYTHON ?= build/venv/bin/python3
 SIGNOFF ?= signoff
 
