@@ -15,7 +15,7 @@ vripple vdd ramp dc 0 sin(0 10m 100k)
 xbias vdd 0 settle settle_n pload pcasc pfol iref ichg puncap_bias
 xcascode iref settle_n ncg 0 puncap_cascode_bias
 xsettle vdd 0 ichg settle settle_n puncap_settle
-xfeedback 0 0 settle 0 puncap_feedback
+xfeedback 0 0 settle iref 0 puncap_feedback
 
 .options reltol=1e-5
 

@@ -12,11 +12,11 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u 1.3 4.01m {vdd} 4.06m {vdd} 8.06m 1.3)
 
 * bias block and the blocks that load its pulse lines
 * Only the bias block sets the trip, so the signal path is left out. The feedback block stands in for the gate
-* load on settle, with its resistor shorted.
+* load on settle and for its level shift's draw on iref, with its resistor shorted.
 xbias vdd 0 settle settle_n pload pcasc pfol iref ichg puncap_bias
 xcascode iref settle_n ncg 0 puncap_cascode_bias
 xsettle vdd 0 ichg settle settle_n puncap_settle
-xfeedback 0 0 settle 0 puncap_feedback
+xfeedback 0 0 settle iref 0 puncap_feedback
 
 .options reltol=1e-5
 
