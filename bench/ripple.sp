@@ -11,7 +11,7 @@ vripple vdd ramp dc 0 sin(0 10m 100k)
 
 * bias block and the blocks that load its pulse lines
 * Only the bias block and the pulse take part, so the signal path is left out. The feedback block stands in for
-* the gate load on settle, with its resistor shorted.
+* the gate load on settle and for its level shift's draw on iref, with its resistor shorted.
 xbias vdd 0 settle settle_n pload pcasc pfol iref ichg puncap_bias
 xcascode iref settle_n ncg 0 puncap_cascode_bias
 xsettle vdd 0 ichg settle settle_n puncap_settle
