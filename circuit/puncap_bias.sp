@@ -125,8 +125,9 @@ xreleased_n released hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29
 xreleased_p released hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-line filters
-* 10 x res_high_po w=0.35 l=400 (3.7 MOhm) with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.
-* pload and pcasc take 8 gates (61 pF, R x C^2 = 1.4e-14 F^2 Ohm), which keeps each line near 1 nV/rtHz at 150 kHz.
+* res_high_po w=0.35 with lvt pfet gates of 1000 um^2 (7.6 pF each) to vdd.
+* pcasc and pfol take 10 x l=400 (3.7 MOhm). pcasc takes 8 gates (61 pF, R x C^2 = 1.4e-14 F^2 Ohm), which keeps
+* the line near 1 nV/rtHz at 150 kHz.
 * pfol takes 32 (244 pF) because the source's 1 pF of Cgd couples out onto the line, where the source's gm turns
 * the line's motion into output conductance. Going from 26 to 122 pF raised the gain at ss and -40 C by 0.08 dB,
 * and from 122 to 244 pF by 0.01 dB.
@@ -136,16 +137,22 @@ xreleased_p released hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58
 * The resistors sit over an n-well on vdd, so their body capacitance ties each line to the rail that its gates
 * reference. With the body on vss, supply rejection at ss and -40 C, the worst corner, was 0.8 dB worse (-35.8
 * against -36.5 dB, psrr bench).
-xfl1 pload_raw fl1 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl2 fl1 fl2 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl3 fl2 fl3 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl4 fl3 fl4 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl5 fl4 fl5 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl6 fl5 fl6 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl7 fl6 fl7 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl8 fl7 fl8 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl9 fl8 fl9 vdd sky130_fd_pr__res_high_po w=0.35 l=400
-xfl10 fl9 pload vdd sky130_fd_pr__res_high_po w=0.35 l=400
+* pload takes a quarter of that resistance, 10 x l=100 (0.93 MOhm), with 16 gates (122 pF), which brings its time
+* constant from 0.29 to 0.13 ms. Once settle falls the line follows the reference alone, and on a slow ramp the
+* reference still climbs with the supply. With 3.7 MOhm and 8 gates the stage current was 4.0 % low at ff and -40 C
+* 200 us after a 1 ms ramp, and it is 1.2 % low with these (ramp bench). The load's own gates sit on the line too, so
+* the resistors' noise rose by 15 %, and the reference's noise passes the faster filter twice as strongly. The block's
+* share at 150 kHz went from 2.2 to 3.1 nV/rtHz at the EMF and the band noise up by 0.3 % (contrib and noise benches, tt).
+xfl1 pload_raw fl1 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl2 fl1 fl2 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl3 fl2 fl3 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl4 fl3 fl4 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl5 fl4 fl5 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl6 fl5 fl6 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl7 fl6 fl7 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl8 fl7 fl8 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl9 fl8 fl9 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xfl10 fl9 pload vdd sky130_fd_pr__res_high_po w=0.35 l=100
 xcl1 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl2 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl3 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
@@ -154,6 +161,14 @@ xcl5 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 
 xcl6 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl7 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xcl8 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl9 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl10 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl11 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl12 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl13 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl14 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl15 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcl16 vdd pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 xbl pload_raw settle pload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xff1 pfol_raw ff1 vdd sky130_fd_pr__res_high_po w=0.35 l=400
