@@ -20,7 +20,7 @@ ramp_error_pct (output, %)          0.0069  0.020    0.015    0.094    0.032
 Fix
 ---
 
-The pload filter now has a quarter of the resistance (10 units of res_high_po w=0.35 l=100, 0.93 MOhm) and twice the gates (16 lvt pfet gates of 1000 um2, 122 pF), which takes its time constant from 0.29 to 0.13 ms (from the decay between 50 and 200 us after the ramp at ff_cold). The resistors' noise goes as 1/(R C^2) and would stay the same if the line's whole capacitance doubled, but the load's own gates sit on the line as well, so it rose by 15 % (2.03 to 2.33 nV/rtHz at the EMF at 150 kHz, tt). The reference's own noise reaches the line through the filter's pole and rose with it, twice as high in density. The pcasc and pfol filters are unchanged.
+The pload filter now has a quarter of the resistance (10 units of res_high_po w=0.35 l=100, 0.93 MOhm) and twice the gates (16 lvt pfet gates of 1000 um2, 122 pF), which takes its time constant from 0.29 to 0.13 ms (from the decay between 50 and 200 us after the ramp at ff_cold). The resistors' noise goes as 1/(R C^2) and would stay the same if the line's whole capacitance doubled, but the load's own gates sit on the line as well, so it rose by 15 % (2.03 to 2.33 nV/rtHz at the EMF at 150 kHz, tt). The reference's own noise reaches the line through the filter's pole and rose with it, about twice as high in density. The pcasc and pfol filters are unchanged.
 
 ==================================  ======  =======  =======  =======  =======
 Ramp bench, extracted core          tt      ss_cold  ss_hot   ff_cold  ff_hot
@@ -37,6 +37,7 @@ The output 50 us after the ramp now reads further off. While the stage current c
 Noise, extracted core                  Before       After        Bench
 =====================================  ===========  ===========  ===========
 Bias block at 150 kHz, tt (nV/rtHz)    2.21         3.11         contrib
+Bias block at 150 kHz, ss_hot          2.34         3.21         contrib
 pload filter resistors at 150 kHz, tt  2.03         2.33         contrib
 Beta multiplier diode at 150 kHz, tt   0.76         1.75         contrib
 noise_1mhz, tt (nV/rtHz)               7.126        7.129        noise
@@ -45,6 +46,8 @@ noise_1mhz, ss_hot (nV/rtHz)           8.280        8.282        noise
 noise_band, ss_hot (uVrms)             11.124       11.146       noise
 supply_rejection, ss_cold (dB)         -36.55       -36.85       psrr
 =====================================  ===========  ===========  ===========
+
+The crossings are outside the sign-off corners, but the ramp bench ran at them as well (crossings configuration). The row's figure is 0.10, 0.60, 2.21, 0.46 and 1.95 % at ss, -40 C, 1.62 V with res and cap low, ff, 105 C, 1.62 V, ff, -40 C, 1.98 V with res and cap high, ss, 105 C, 1.62 V with res low, and ss, -40 C, 1.98 V with res and cap high. The high resistor and capacitor slow the line there, while the reference climbs 12.7 to 13.1 % from the release. The figure of 2.21 % would miss the row at the third crossing. Before the change the third and the fifth read 5.77 and 5.31 %.
 
 The other benches on the changed circuit, extracted core:
 
