@@ -9,4 +9,4 @@ The fix is to connect the block's iref port to the bias block's iref, as puncap_
 
    xfeedback 0 0 settle iref 0 puncap_feedback
 
-Copies of both decks with this line gave the release at 1.517, 1.533, 1.461, 1.561 and 1.513 V at tt, ss_cold, ss_hot, ff_cold and ff_hot, with 24.0, 23.0, 24.9, 23.3 and 26.7 mV of hysteresis, the same as the note "Ready detector trip and hysteresis", and one pulse at every corner of the ripple bench. The benches themselves still carry the four-node line.
+Copies of both decks with this line gave the release at 1.517, 1.533, 1.461, 1.561 and 1.513 V at tt, ss_cold, ss_hot, ff_cold and ff_hot, with 24.0, 23.0, 24.9, 23.3 and 26.7 mV of hysteresis, the same as the note "Ready detector trip and hysteresis", and one pulse at every corner of the ripple bench. Both benches now carry this line (commit edc7d46), and their own runs give the same figures.
