@@ -1,6 +1,6 @@
 # puncap
 
-puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance Ca, with 60 pF of cable and pad parasitic Cp on the input node. A 7.5 pF MIM capacitor Cf from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching. Its gate capacitance Cin = N Cgg (64 units of Cgg at the operating point, 48.6 to 52.7 pF over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin + Cw)/Ca, as in equation (17) of section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS". Cw is the wiring on the gate node (3.18 pF, drawn and estimated). The input_cap row measures the whole gate node of the drawn core at its operating point, Miller part and wiring included (57.1 to 71.0 pF).
+puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance Ca, with 60 pF of cable and pad parasitic Cp on the input node. A 7.5 pF MIM capacitor Cf from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching. Its gate capacitance Cin = N Cgg (64 units of Cgg at the operating point, 48.6 to 52.7 pF over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin + Cw)/Ca, as in equation (17) of section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS". Cw is the wiring on the gate node (3.18 pF, drawn and estimated). The input_cap row gives N Cgg at the core's operating point, with the core biased by its own load and bias blocks, and the incap bench prints the whole gate node with its Miller part and wiring beside it as gate_node_pf.
 
 A Python model (`puncap/model.py`) evaluates equations (17) to (20) from stated quantities: one unit's gm, capacitances and drain noise, N, Ca, Cp, Cf, Cw, and each other block's own noise from its own run at the same corner. It gives the gain error, the band noise and the noise against input width, and it is compared with the whole chain's `.noise` without taking anything from it. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, power-up and supply dips, every figure at every corner with its source and run, and the main curves.
 
@@ -11,21 +11,24 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
 ```
  EMF --||-- in ---+------------+----------------------+ fb ----- (so and fb joined in puncap)
       Ca 15p      | Cp 60p     +---- Cf 7.5p ---------+
-                 ---           +---- R 5 MOhm --------+  (puncap_feedback, bypassed while settle is high)
-                 vss           |
+                 ---           +---- R 5 MOhm -+- 45k -+  (puncap_feedback, bypassed while settle is high;
+                 vss           |               |          a sink that grows with temperature pulls from so
+                               |          level shift     through 45k, so so sits above the gate when hot)
+                               |
                         gate --+ 64 x nfet -- cascode -- so --+-- follower --- out --+-- 10p || 10k
-                                          (gate ncg from      |   (32 x lvt pfet,    |
+                                          (gate ncg from      |   (64 x lvt pfet,    |
                                            puncap_cascode_    |    body on out)      |
                                            bias)              |                      |
                                                cascoded pfet load (pload, pcasc)   source (pfol)
 
  puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica;
-              ready detector that holds ichg at vss while the references are out of saturation
+              ready detector that holds ichg at vss until its replica of the pload reference carries 90 % of its
+              current, with about 25 mV of hysteresis
  puncap_cascode_bias: replica of four input units under a shift with an lvt limiter, 1 MOhm filter and 360 pF on ncg
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
-The loop is closed around the input stage. The stage output `so` sits at the input's VGS because R carries no DC current, and the follower buffers `so` into the load. While `settle` is high, nfet switches short R and the three gate-line filter resistors, and lvt pfet switches (driven by `settle_n`) short the cascode gate filter and, beside its nfet, the pfol filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs, and a ready detector in puncap_bias (a replica of the pload reference with a current comparator) holds that capacitor at vss while the replica is out of saturation. The pulse therefore runs from the moment the bias lines' references are valid, on any supply ramp from 1 us to 10 ms, and it fires again after a supply dip that takes them out of saturation. With a 10 us supply ramp `settle` falls 28.2 to 29.2 us after the ramp starts at the five corners and 36.1 us at the slowest crossing, and the chain carries no signal before then.
+The loop is closed around the input stage. R carries no DC current, so the gate sits at `so` less the level shift's step, which is zero when cold and reaches 90 mV at ff_hot, where the input and its cascode need the room. The follower buffers `so` into the load. While `settle` is high, nfet switches short R and the three gate-line filter resistors, and lvt pfet switches (driven by `settle_n`) short the cascode gate filter and, beside its nfet, the pfol filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs, and a ready detector in puncap_bias (a replica of the pload reference with a current comparator) holds that capacitor at vss until the replica carries 90 % of its current. The detector has about 25 mV of supply hysteresis, so ripple near its trip fires the pulse once. The pulse therefore runs from the moment the bias lines' references are valid, on any supply ramp from 1 us to 10 ms, and it fires again after a supply dip that takes them out of saturation. With a 10 us supply ramp `settle` falls 28.2 to 29.2 us after the ramp starts at the five corners and 36.1 us at the slowest crossing, and the chain carries no signal before then.
 
 ## Results
 
@@ -87,6 +90,13 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
 | ramp_recovery | The output's error 50 us after the end of a 1 ms supply ramp |
 | brownout_refire, brownout_recovery | After a 20 us dip of the supply to 0.5 V with 1 us edges, the pulse fires again and the output is within 1 % 50 us after the supply is back |
 | settle_level, sink_*_room, replica_room | `settle` at vss, and the bias block's reference sinks and the ready detector's replica in saturation, at the operating point |
+| tone_source_room | The follower's source keeps 100 mV of vds - vdsat over the rated output, because its gds and Cgd set the distortion well before it leaves saturation |
+| tone_hd2_low_supply, tone_hd3_low_supply | HD2 and HD3 at 0.3 Vpp at 1.62 V at ff_cold and ff_hot, where the room under and over `so` is least |
+| ramp_stage_current | The stage current within 2 % of its operating point 200 us after the end of a 1 ms supply ramp |
+| ready_release, ready_release_mismatch | The supply at which the ready detector releases the pulse, 1.59 V or less at every corner and over 20 seeds where it is highest |
+| ready_hysteresis, ready_hysteresis_mismatch | The detector's supply hysteresis between release and clamp, 20 to 30 mV, at every corner and over 20 seeds |
+| ripple_pulses | The pulse fires exactly once on a 5 ms supply ramp that carries 20 mV of 100 kHz ripple |
+| model_agreement_tight | The model's band noise within 0.1 dB of the chain's `.noise`, beside the specification's 1.5 dB. The model bench also fails when the drawn core's own runs and the model's sums of its blocks differ by more than 0.5 % |
 
 The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB and the stage's finite loop gain and the follower's loss into 10 kOhm take about 0.35 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
 
@@ -211,13 +221,13 @@ The project was built and signed off with these tools, which must be on the mach
 | puncap_core | vdd vss in out so fb | The blocks and their estimated wire loads. The loop bench breaks it between so and fb. |
 | puncap_input | gate so fb ncg vss | The drawn core: 64 input units in eight rows with two dummy fingers at each row end, 8 cascodes, and Cf |
 | puncap_cascode_bias | iref settle_n ncg vss | The cascode gate replica (four input units at 80 uA under a res_high_po shift of 6 and 4 squares, with an lvt pfet limiter across the 6), its 1 MOhm filter with 360 pF of decoupling, and the filter's bypass switch |
-| puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load (4 units) with an lvt cascode (8 units) |
-| puncap_feedback | gate fb settle vss | 5 MOhm of res_high_po and its bypass nfet |
-| puncap_follower | vdd vss so out pfol | 32 pfet_01v8_lvt follower units (body on out), the estimated junction of their n-well, and their 0.8 mA source |
-| puncap_bias | vdd vss settle settle_n pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica, three filtered gate lines with their bypass switches, and the ready detector that holds ichg at vss |
-| puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor (about 68 pF) charged by ichg |
+| puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load (4 units) with an lvt cascode (16 units) |
+| puncap_feedback | gate so settle iref vss | 5 MOhm of res_high_po and its bypass nfet, and the level shift: 45 kOhm from the port so (the core's fb) to the top of the 5 MOhm, with a sink from that node whose current, set from iref by an lvt pfet, is near zero when cold and 2.2 uA at ff_hot, behind a filtered gate that settle bypasses |
+| puncap_follower | vdd vss so out pfol | 64 pfet_01v8_lvt follower units in 3 um fingers (body on out), the estimated junction of their n-well, and their 0.8 mA source |
+| puncap_bias | vdd vss settle settle_n pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica, three filtered gate lines with their bypass switches (pload with 0.93 MOhm and 122 pF, pcasc and pfol with 3.7 MOhm), and the ready detector that holds ichg at vss until its replica carries 90 % of its current, with its hysteresis |
+| puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor of nine nfet gates (25.8 to 41.6 pF as the pulse sees it over its swing) charged by ichg |
 
-Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, puncap_settle takes ichg from the bias and gives settle_n, and puncap_bias takes settle_n for the pfol line's pfet bypass.
+Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, puncap_settle takes ichg from the bias and gives settle_n, puncap_bias takes settle_n for the pfol line's pfet bypass, and puncap_feedback takes iref for its level shift.
 
 ## Open items
 
