@@ -131,8 +131,8 @@ The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you
      - Cf of the MIM units alone at that corner
    * - Extracted core netlist
      - Cw and the other wiring capacitors of the drawn core, read from the netlist, with the estimated wires of ``puncap_core``
-   * - Feedback resistor
-     - R and its capacitance to the substrate as a uniform RC line, with the bypass switch's parasitics
+   * - Feedback block
+     - R and its capacitance to the substrate as a uniform RC line, with the bypass switch's parasitics and the level shift's series resistor, and the noise of the level shift's sink, which it draws from the gate node and from the stage output as one current
    * - Load
      - Its output admittance and the noise of the load and its cascode into the stage output
    * - Follower
@@ -140,7 +140,7 @@ The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you
    * - Bias lines
      - The follower's gain with its line free, the admittance that the lines put on the stage output and the cascode gate, and the noise of the bias, its lines and the power-on pulse
 
-The drawn core is also run with each port driven, as a bookkeeping check whose figures the bench prints beside the model's (gate capacitance, drain gain, gm and output conductance). The second table of the performance section gives, at each corner, the model's noise at 1 MHz, band noise and gain beside the transistors', the difference in band noise in dB, and the unit's gamma, flicker corner, Cin, Cw and the Cin of least band noise. The model_agreement row judges that difference against the specification's limit of 1.5 dB.
+The drawn core is also run with each port driven, and the bench fails when its gate capacitance, drain gain, gm or output conductance differs from the model's sum of the blocks by more than 0.5 %, or when the array's or the resistor's noise leaves 0.99 to 1.01 of the model's. A block deck that no longer describes the drawn circuit then stops the bench instead of moving the agreement. The second table of the performance section gives, at each corner, the model's noise at 1 MHz, band noise and gain beside the transistors', the difference in band noise in dB, and the unit's gamma, flicker corner, Cin, Cw and the Cin of least band noise. The model_agreement row judges that difference against the specification's limit of 1.5 dB, and the project's row model_agreement_tight against 0.1 dB.
 
 Open items
 ----------
