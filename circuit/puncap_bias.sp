@@ -74,40 +74,43 @@ xsink_casc pcasc_raw ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.
 xrep_shift vdd rc vss sky130_fd_pr__res_high_po w=1 l=140
 xrep_casc pcasc_raw pcasc_raw rc vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
-* bias ready detector, 12 uA at tt
-* A copy of the pload reference at 5 uA: the sink runs at the reference sinks' current per square and the pfet
-* near the reference's (w=14 l=12 at 5 uA against w=20 l=2 at 50 uA), so it leaves saturation with them at every
-* corner. Both have four to six times the area of the first w=25 l=2 and w=5 l=6 pair, whose mismatch moved the
-* release at ss_cold from 1.50 V to above 1.62 V over 20 seeds (trip bench). With these the 20 seeds stay within
-* 1.52 to 1.56 V. The pfet is 14 rather than 10 um wide because its threshold is higher at l=12, and w=10 put the
-* release at 1.59 V at ss_cold.
-* The sink is 20 fingers of 2.5 um, so that the comparator below takes 18 of them.
-xrep_sink rep_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12 nf=3 ad=4.06 as=4.06 pd=29.74 ps=29.74
+* bias ready detector
+* A copy of the pload reference at 10 uA: the sink is l=2 like the reference sinks and runs at their current per
+* square, so its knee follows theirs. With an l=4 sink the release sat 95 mV above the sinks' saturation at ss,
+* -40 C, 1.62 V with res low and 47 mV above it at ss, 105 C with res low (trip bench and a DC supply sweep).
+* The pfets keep the area of the w=14 l=12 pair at twice the current (336 um^2 each), because the first w=5 l=6
+* pfet spread the release at ss_cold from 1.50 V to above 1.62 V over 20 seeds. A w=2 l=2 replica at the
+* reference's own current density tripped within 7 mV of the l=12 one at ss_cold_rlow and ff_hot, so the
+* length of the pfet does not set the drift.
+* The sink is 20 fingers of 2.5 um, so that the comparator below takes 14 of them.
+xrep_sink rep_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+xrep_ref rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=12 nf=6 ad=8.12 as=8.12 pd=59.48 ps=59.48
+
+* level the release over temperature
+* 62 squares (20 kOhm) carry the core current, so their drop is 2.9 x n UT ln(8) whatever the resistor corner,
+* about 0.2 V at tt and larger hot. Against it the comparator trips deep in the sink's triode (70 %), where the
+* trip falls faster cold than hot. With both, the release sits 47 to 66 mV above the sinks' saturation over the
+* five corners and crossings, where it sat 47 to 98 mV above it before (trip bench and a DC supply sweep).
+xrep_drop rep rep_low vss sky130_fd_pr__res_high_po w=1 l=62
 
 * take headroom from the replica until ichg is released
-* 11 squares (3.5 kOhm) under the replica pfet take 19 to 26 mV of its drain voltage until released rises and
-* the nfet shorts them, so the rising trip sits above the falling one. The drop follows the core current, which
-* is PTAT, so this half of the hysteresis is largest hot.
-xrep_margin rep rep_drain vss sky130_fd_pr__res_high_po w=1 l=11
-xrep_bypass rep released rep_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 squares (640 Ohm) are shorted once released rises. This half of the hysteresis is the smaller and grows hot.
+xrep_margin rep_low rep_drain vss sky130_fd_pr__res_high_po w=1 l=2
+xrep_bypass rep_low released rep_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compare the replica's current with 9 of its 10 sink parts
-* ichg is released with the replica at 90 % of its own sink's current, at 1.46 to 1.56 V of supply, and clamped
-* again 23 to 27 mV lower (trip bench, five corners). The clamp stays 27 mV or more above the point where the pload
-* sinks leave saturation, which is closest at the hot corners.
-xready_up ready rep vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12 nf=3 ad=4.06 as=4.06 pd=29.74 ps=29.74
-xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=45 l=4 nf=18 ad=13.05 as=13.05 pd=100.44 ps=100.44
+* compare the replica's current with 14 of its 20 sink parts
+* ichg is released at 1.47 to 1.52 V of supply and clamped again 23 to 29 mV lower (trip bench, five corners).
+* The clamp stays 32 mV or more above the point where the pload sinks leave saturation at the five corners,
+* and 23 mV or more at the crossings, closest at ss, 105 C, 1.62 V with res low.
+xready_up ready rep vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=12 nf=6 ad=8.12 as=8.12 pd=59.48 ps=59.48
+xready_down ready ngate vss vss sky130_fd_pr__nfet_01v8 w=35 l=2 nf=14 ad=10.15 as=10.15 pd=78.12 ps=78.12
 
-* add about 1 % of the replica's current onto ready while ichg is released
-* Four w=0.42 l=20 pfets in series with a fifth as the switch, the longest the kit bins. This half of the
-* hysteresis is largest cold, against the resistor's, so the sum stays between 23 and 27 mV at the five corners.
-* With the first sizes the resistor alone gave 20 to 29 mV, and three of the stack's pfets alone 11 to 24 mV.
-xready_hys1 hys1 rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_hys2 hys2 rep hys1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_hys3 hys3 rep hys2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_hys4 hys4 rep hys3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_switch ready hold hys4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* add a few percent of the replica's current onto ready while ichg is released
+* Four fingers of w=0.42 l=20 mirror the replica and a short switch passes them, for most of the hysteresis.
+* The narrow fingers keep this half from growing hot as fast as the resistor's. A single w=2 finger gave 36 to
+* 38 mV hot against 26 mV cold (trip bench, ss_hot_rlow, ff_hot and ss_cold_rlow).
+xready_hys1 hys1 rep vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+xready_switch ready hold hys1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold ichg at vss while ready is low
 * The pulse then restarts from zero once the sinks are back. Nothing drives the discharge below about 1 V, so
