@@ -33,7 +33,7 @@ ss_cold_rlow    1.524 to 1.553   8.1 mV               20.8 to 23.0
 
 The rows ready_release and ready_release_mismatch hold the release at 1.59 V or less, 30 mV under the lowest rated supply. The mismatch row runs at ff_cold and ff_hot, where the release is highest among the sign-off corners. The rows ready_hysteresis and ready_hysteresis_mismatch hold the hysteresis within 20 to 30 mV, and the mismatch row runs at ss_cold and ff_hot, where it is lowest and highest. Both halves of the hysteresis grow with temperature, so its spread is wider than the release's. The seeds come within 0.6 mV of the upper bound at ff_hot and within 0.8 mV of the lower bound at the crossing ss, -40 C, 1.62 V with res and cap low.
 
-The lower release costs the ramp bench's stage current, because settle now falls at a lower supply on a 1 ms ramp. stage_error_pct at ss_cold rose from 1.22 to 2.31 %, so the row ramp_stage_current, which held there, now fails at ss_cold as well as at tt (3.44 %), ff_cold (4.56 %) and ff_hot (3.32 %). It now holds at ss_hot (1.94 %). With 68 squares in the fixed drop ss_cold came back to 1.99 %, but the hysteresis at ff_hot rose to 29.8 mV, which mismatch would carry over 30 mV. The release at ss_cold and the release at the cold crossing with res low stay about 40 mV apart, so this circuit cannot serve both rows, and the fix belongs with the pload line (note "Stage current after a slow supply ramp").
+The lower release costs the ramp bench's stage current, because settle now falls at a lower supply on a 1 ms ramp. With the pload line as it was (3.7 MOhm and 61 pF), stage_error_pct at ss_cold rose from 1.22 to 2.31 %, over the 2 % of the row ramp_stage_current. With 68 squares in the fixed drop ss_cold came back to 1.99 %, but the hysteresis at ff_hot rose to 29.8 mV, which mismatch would carry over 30 mV, so 62 squares were kept. With the faster pload line (0.93 MOhm and 122 pF, note "Stage current after a slow supply ramp") the detector above gives 1.25, 1.04, 0.89, 1.29 and 1.00 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the stage current 3.7 to 13.8 % low when settle falls and the output within 0.62 % 50 us after the ramp (ramp bench, extracted core).
 
 At the operating point the replica sink keeps 24 mV of vds - vdsat at ss_hot and 54 mV at ss_cold, from the same DC runs. At ss, 105 C, 1.62 V with res low it is 12 mV into triode, which only moves the detector's own current.
 
