@@ -15,7 +15,7 @@ Supply ``vdd`` against ``vss`` from 1.62 to 1.98 V. puncap needs no reference, e
 Power-up and supply dips
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-After power-up an internal pulse (``settle``) holds the loop at its operating point while the bias starts. It shorts the feedback resistor and the filters of the bias lines. A detector in the bias block holds the pulse's timing capacitor empty while a replica of the bias lines' reference sinks is out of saturation, so the pulse runs from the moment the bias is valid, whatever the supply's ramp rate, and it is timed by the bias current, so it cannot end before the bias runs. The output carries no signal while ``settle`` is high.
+After power-up an internal pulse (``settle``) holds the loop at its operating point while the bias starts. It shorts the feedback resistor and the filters of the bias lines. A detector in the bias block holds the pulse's timing capacitor empty until the supply has risen 47 to 66 mV past the point where the bias lines' reference sinks saturate, so the pulse runs from the moment the bias is valid, whatever the supply's ramp rate. The pulse is timed by the bias current, so it cannot end before the bias runs. The detector releases at 1.47 to 1.52 V of rising supply over the corners and clamps again 23 to 29 mV lower (trip testbench), so ripple near the trip fires the pulse once. The output carries no signal while ``settle`` is high.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +24,15 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Case
      - Behaviour
    * - Supply ramp of 10 us from 0 V
-     - ``settle`` falls 28.2 to 29.2 us after the start of the ramp at the five corners, and 36.1 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
-   * - Supply ramp of 1 us to 10 ms
-     - ``settle`` falls about 20 us after the supply passes the detector's trip, which lies at 1.43 to 1.51 V on a slowly falling supply (whole chain, extracted core, note "Power-on pulse on a slow supply ramp"). The output is within 1 % of its DC level 50 us after the ramp ends (row ramp_recovery for 1 ms; 1 us, 100 us and 10 ms ramps were run once, note "Power-on pulse over dips and ramps").
-   * - Dip below the trip, 2 us or longer, to any level down to 0 V
+     - ``settle`` falls RELEASE_RANGE us after the start of the ramp at the five corners, and RELEASE_CROSSING us at the slowest crossing (CROSSING_NAME). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
+   * - Slow supply ramp (1 ms)
+     - ``settle`` falls about 20 us after the supply passes the release. The stage current is then still 4 to 14 % low, because the bias lines' reference keeps rising with the supply, and it is within 2 % of its operating point 200 us after the end of the ramp (row ramp_stage_current). The output is within 1 % of its DC level 50 us after the end of the ramp (row ramp_recovery). Gain and noise follow the stage current, so allow 200 us after a slow ramp before you rely on the noise figures.
+   * - Dip below the clamp, 2 us or longer, to any level down to 0 V
      - The pulse fires again when the supply comes back and ``settle`` falls about 20 us later. The output is within 1 % of its DC level 50 us after the supply is back (rows brownout_refire and brownout_recovery for a 20 us dip to 0.5 V).
-   * - Dip that stays above the trip
-     - No pulse. The output stays within 1 % of its DC level (0.03 to 0.11 % for a dip to 20 mV above the trip, at ss_cold and ff_hot, note "Power-on pulse over dips and ramps").
+   * - Dip of 2 ms that stays 5 mV above the clamp
+     - No pulse. The bias lines follow the supply through their filters, so 50 us after the supply is back the supply current is 7.7 % low and the output 1.8 % high at ff_hot (1.9 % at most, 0.7 % at 200 us), and 5.9 % and 0.5 % at ss_cold (scratch copy of the brownout testbench with a 1.497 and a 1.477 V dip and 10 us edges, extracted core, commit 7831c61). Such a dip takes the supply below its 1.62 V minimum.
 
-The trip follows the bias lines' own reference sinks over the corners, 25 to 45 mV above the supply at which the first of them leaves saturation (same note as the trip), so it stays below the 1.62 V minimum supply at every corner. Hold the supply inside its range while the output is in use: a supply that rests between the trip and 1.62 V is outside the operating conditions.
+Hold the supply inside its range while the output is in use: a supply that rests or dips between the clamp and 1.62 V is outside the operating conditions.
 
 Pins
 ----
@@ -92,7 +92,7 @@ Every figure in this section comes from one run of ``signoff run signoff/puncap.
 
 .. figure:: datasheet_noise.png
 
-   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The dashed lines lie on the solid ones, because the model comes within 0.0011 dB. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
+   Noise density referred to the EMF at the five corners (noise testbench, ``.noise``, extracted core), with the model's density dashed in the colour of its corner. The dashed lines lie on the solid ones, because the model comes within 0.0010 dB. The limit of 10 nV/rtHz holds at 1 MHz, and the band is shaded.
 
 .. figure:: datasheet_band_noise.png
 
@@ -111,7 +111,7 @@ Noise model
 
 Equation (17) of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS" (section 4.2) states that, for a capacitive source, the equivalent input noise voltage is the core amplifier's own input noise voltage multiplied by the capacitive noise gain. In puncap's symbols that gain is (Ca + Cp + Cf + Cin + Cw)/Ca, where Cin = N Cgg is the gate capacitance of the N input units at the operating point and Cw is the wiring on the gate node (the drawn core's capacitors on the gate net and the estimated wire to the feedback resistor). A wider input lowers the amplifier's own noise voltage but raises the factor, which gives an optimum at a fixed current: Cin of a third of the rest of the node for thermal noise and Cin equal to it for flicker noise (equations (18) and (20)).
 
-The Python model (``puncap/model.py``) evaluates this from stated quantities and never from the whole chain's answer. The array's noise is (4kT gamma gm + K/f^af)/(N gm²) from one unit's fit, and every other source (the cascodes, the load, the feedback resistor as a distributed RC line, the bias lines, the follower and its source) comes from its own block run, referred to the EMF through the three signal nodes: the gate node, the units' drain node and the stage output. The Miller part of the units' gate-drain capacitance follows from the drain node's gain, which the cascodes' own gm and gds set. The closed-loop gain comes from Ca/Cf, the loop gain from the stage's gm and output admittance, and the follower's loss. Scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain of equation (17) from 9.06 to 9.73 (+0.62 dB) and the model's band noise from 9.718 to 10.407 uVrms (+0.60 dB), which is less because the feedback resistor's current noise does not scale with the noise gain (the tt model run of the sign-off run named below, evaluated again with ``--cgg-scale 1.2``).
+The Python model (``puncap/model.py``) evaluates this from stated quantities and never from the whole chain's answer. The array's noise is (4kT gamma gm + K/f^af)/(N gm²) from one unit's fit, and every other source (the cascodes, the load, the feedback resistor as a distributed RC line, the bias lines, the follower and its source) comes from its own block run, referred to the EMF through the three signal nodes: the gate node, the units' drain node and the stage output. The Miller part of the units' gate-drain capacitance follows from the drain node's gain, which the cascodes' own gm and gds set. The closed-loop gain comes from Ca/Cf, the loop gain from the stage's gm and output admittance, and the follower's loss. Scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain of equation (17) from 9.06 to 9.73 (+0.62 dB) and the model's band noise from 9.738 to 10.429 uVrms (+0.60 dB), which is less because the feedback resistor's current noise does not scale with the noise gain (the tt model run of the sign-off run named below, evaluated again with ``--cgg-scale 1.2``).
 
 The model bench (``signoff sim signoff/puncap.toml model --corner tt`` while you design) takes every parameter from block runs at the same corner, biased from the whole chain's operating point:
 
@@ -147,8 +147,9 @@ Open items
 
 ``signoff/pending`` lists what is not built or not met, and ``make pending`` prints it. A missed figure stays in the tables above, printed in bold. These figures are unmet or open:
 
-- The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core, mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing. A stage current of 5.75 mA met it at tt but took 0.02 dB from the gain at ss_cold, where the gain margin is smallest, so it was not kept. The note "Typical noise goal at 1 MHz" (doc/notes) records the three attempts.
-- HD2 and HD3 at the rated 0.3 Vpp output reach -66 dBc or lower at tt and ff_cold only. The worst figures are HD2 -53.6 dBc and HD3 -65.8 dBc at ff_hot, where the input and its cascode share little room, and HD2 -57.4 dBc at ss_cold, from the follower's source. The rows tone_hd2 and tone_hd3 bound them at -50 and -62 dBc. The specification's HD3 goal of -60 dBc at tt is met (-78.6 dBc).
-- The supply current is 4.07 mA (ss_cold), 6.09 mA (tt) and 8.91 mA (ff_hot). The specification's 7 mA holds at 1.8 V, 27 C and typical process, where it is met. More than 7 mA flows at ff_hot and at the hot, low-supply crossings (8.2 to 8.3 mA).
-- At the crossings (page "Crossing corners", ``make crossings``), HD3 is -60.6 dBc at ss, -40 C, 1.62 V with res and cap low, above the -62 dBc of the project row tone_hd3. The noise at 1 MHz misses the stretch goal at the hot crossings.
+- The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core (7.13 nV/rtHz), mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing. A stage current of 5.75 mA met it at tt but took 0.02 dB from the gain at ss_cold, where the gain margin is smallest, so it was not kept. The note "Typical noise goal at 1 MHz" (doc/notes) records the three attempts.
+- HD2 and HD3 at the rated 0.3 Vpp output reach -66 dBc or lower at tt, ss_cold and ff_cold. The worst figures are HD2 -60.8 dBc at ff_hot and -64.0 dBc at ss_hot, from the input stage, and HD3 -65.8 dBc at ff_hot with a 1.62 V supply, where the load cascode has least room. The rows tone_hd2 and tone_hd3 bound them at -50 and -62 dBc at every corner, and at 1.62 V at the fast corners. The specification's HD3 goal of -60 dBc at tt is met (-77.6 dBc).
+- The supply current is 4.07 mA (ss_cold), 6.10 mA (tt) and 8.91 mA (ff_hot). The specification's 7 mA holds at 1.8 V, 27 C and typical process, where it is met. More than 7 mA flows at ff_hot and at the hot, low-supply crossings.
+- At the crossing ff, -40 C, 1.98 V with res and cap high the stage current is 2.21 % off its operating point 200 us after the end of a 1 ms ramp, over the 2 % of the project row ramp_stage_current (page "Crossing corners", ``make crossings``).
 - Six of the seven blocks have no layout yet. Every full-chain figure simulates the extracted input core with the other blocks on their schematics, so values.csv labels the rows schematic.
+- The gain bank for FM-band use and its control logic are not built. The specification's rows for the control logic are listed in ``signoff/pending`` and shown as not built in the table above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). The landed project was then re-run on a clean clone and read for the model against its equations, the datasheet as a new user reads it, the drawn core's layout and stress cases on the whole chain (M1, S1 to S3, D1 to D5, L1 to L5, O1, and P1 to P5 for the work planned from them). The power-on pulse, the cascode gate replica and the rated output changed in answer, and the changed plan was given with the specification alone to a reviewer who had no part in it (N1 onwards). Identifiers count within their own section, so cite one with its section. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design by reading the specification, the limits, the plan, the reference paper and the kit's model cards, with hand calculation (R1 to R11). A second reading of the plan found four more cases (S1 to S4). After the first transistor cut, the changed plan was given with the specification alone to a reviewer who had no part in it (C1 to C4). Runs of the whole circuit on a clean clone found four more cases (F1 to F4), the crossing runs two (X1 and X2) and the drawn core one (L1). The plan changed again when the cascode gate replica left the drawn cell, and that plan was given with the specification alone to another reviewer who had no part in it (P1 and P2). The model bench's first runs and the width sweep found three more (M1 to M3). The landed project was then re-run on a clean clone and read for the model against its equations, the datasheet as a new user reads it, the drawn core's layout and stress cases on the whole chain (M1, S1 to S3, D1 to D5, L1 to L5, O1, and P1 to P5 for the work planned from them). The power-on pulse, the cascode gate replica and the rated output changed in answer, and the changed plan was given with the specification alone to a reviewer who had no part in it (N1 onwards). The project was then re-run and read once more for the model's honesty, supply events and distortion (M2, M3, S4, S5, D6 to D8, E1 and C1 of the section "Review of the model that predicts and the rows at every corner"), and the plan changed in answer was given with the specification alone to another reviewer who had no part in it (V1 to V4). Identifiers count within their own section, so cite one with its section. Each finding is listed with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 In the plan review table and in the sections from the review of the drawn core on, a figure in the last column comes from the sign-off run ``signoff run signoff/puncap.toml`` at all five corners that the README's results table was typed from, unless the row says otherwise. The other sections give the figures of the runs at the time of each finding. That run simulates the drawn core from its extraction and the other blocks from their schematics. Noise figures come from ``.noise`` only.
 
@@ -375,3 +375,100 @@ The changed plan (the bias-qualified power-on pulse, the cascode gate replica's 
      - tone and dc benches, every corner.
 
 The reviewer found that these held: the ready detector's trip at 1.439 to 1.520 V over the corners and 1.425 to 1.591 V over 20 seeds at each of five process and temperature cases, always 21 mV or more above the pload sinks; no chatter or stuck pulse at 1.62 V or with the supply held near the trip; dips from 0 to 1.4 V, of 2 and 20 us and with edges of 50 ns to 1 us, including dips during the first pulse, all within 0.006 %; 1 us, 1 ms and 10 ms ramps within 0.14 %; the cascode gate replica's limiter currents, and the input's room at ff_hot over 6 seeds (45.4 to 57.1 mV). It also noted, outside the specification's corners, that at the kit's fs corner at 105 C the output was 41 to 47 % low after power-up for the same cause as N1 (0.010 % with the pfet), that at fs, -40 C, 1.62 V the load enters triode at the tone's peak, and that at sf, 105 C, 1.62 V HD3 is -59.2 dBc. These figures come from the reviewer's own runs before the fix of N1 and were not repeated.
+
+Review of the model that predicts and the rows at every corner
+--------------------------------------------------------------
+
+The landed project was re-run on a clean clone with an empty HOME and read for the model's honesty, supply events outside the project's own benches, and the circuit with the distortion and supply-rejection decks. The figures in the failing cases were measured in those runs unless marked by hand. The figures in the last column come from the sign-off run that the README's results table was typed from (commit 7831c61), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - M2
+     - moderate
+     - The model bench printed its consistency pairs (the core's gate capacitance, gm, gout and drain gain against the model's, and two noise ratios) without judging them. With Cgg 20 % high in the unit deck it printed 65.02 against 75.05 pF, and model_agreement read 0.594 dB against its 1.5 dB limit.
+     - The bench fails when a pair differs by more than 0.5 % or a noise ratio leaves 0.99 to 1.01, naming the pair. A project row model_agreement_tight holds the band noise within 0.1 dB. A test reruns the unit deck with a capacitor of 0.2 Cgg on its gate and checks that the bench refuses it and that the model moves as equation (17) says. The check caught the level shift's sink, which the model first counted as feedback resistor (resistor noise ratio 1.019 at ff_hot), and the sink is now a term of its own.
+     - model bench, every corner: pairs within 0.0002 %, noise ratios 0.9988 to 1.0036, model_agreement_tight 0.0010 dB at worst (ss_hot). tests/test_model.py on the schematics at tt: +0.606 dB from the model against +0.609 dB by equation (17).
+   * - M3
+     - moderate
+     - input_cap read the gate node with its Miller part on a core biased by ideal sources: 70.95 pF at ff_hot against N Cgg = 51.6 pF, with the gate at 0.575 V against the chain's 0.593 V.
+     - The incap bench biases the core from its own load, bias and cascode gate blocks, and gives N Cgg from a copy of one unit held at the core's gate and drain voltages. The gate node with its Miller part is printed beside it as gate_node_pf. The stage current over one unit's current must give the array's 64 units within 5 %.
+     - incap bench: N Cgg 48.5 to 52.7 pF, the model's Cin at each corner, with the gate at 0.592 V at ff_hot. The gate node with its Miller part reads 56.6 to 62.1 pF. The drawn core's own configuration (per-finger extraction) reads N Cgg within 0.2 % of these (input_cap, signoff/puncap_input.toml).
+   * - S4
+     - moderate
+     - After a 1 ms supply ramp at tt the stage current was 9.7 % low when settle fell and 6.2 % low 50 us after the ramp, within 1 % only 1.7 ms after it (15.5 % and 9.2 % at ss, -40 C, 1.98 V). The output read correct throughout, so no row saw it.
+     - The ready detector was rebuilt with a larger replica and hysteresis (S5, V2), and the pload line's filter is four times faster at the same filter noise (0.93 MOhm and 122 pF for 3.7 MOhm and 61 pF, note "Stage current after a slow supply ramp"), because the reference keeps rising with the supply after any release below 1.62 V. A project row ramp_stage_current holds the stage current within 2 % of its operating point 200 us after the end of a 1 ms ramp. The fix first built, a release at 90 % of the replica's current, met neither the row nor V2 on its own.
+     - ramp bench, every corner: 0.89 to 1.29 % (ff_cold), with the stage current 3.7 to 13.8 % low when settle falls and the output within 0.62 % 50 us after the ramp (ramp_recovery). Missed at the crossing ff, -40 C, 1.98 V with res and cap high (2.21 %), listed in signoff/pending.
+   * - S5
+     - minor
+     - The ready detector had no hysteresis: with 20 mV of 100 kHz ripple on a 5 ms ramp it chattered 10 to 12 times around its trip. ichg was released with ready at 38 to 46 % of vdd, 6 to 10 mV of supply below the trip that the comments gave.
+     - Two hysteresis halves, two squares under the replica that a switch shorts once ichg is released, and a mirror finger that adds part of the replica's current to the comparator after release. The release is marked by a buffered node, and the trip is quoted as the supply at which ichg is released (trip bench).
+     - trip bench, every corner: hysteresis 23.2 to 28.5 mV; 20 seeds at ss_cold 21.95 to 24.31 mV and at ff_hot 27.35 to 29.27 mV (rows ready_hysteresis and ready_hysteresis_mismatch, 20 to 30 mV). ripple bench: the pulse fires once at every corner (ripple_pulses).
+   * - D6
+     - serious
+     - HD3 -60.5 dBc at ss, -40 C, 1.62 V with res and cap low against the -62 dBc row, and HD2 -57.5 dBc at ss_cold. The follower's source swung across its knee with 62 mV of room while tone_headroom passed.
+     - The follower is 64 units of pfet_01v8_lvt w=504 l=1.15 in 3 um fingers instead of 32 of w=500 l=1.5 in 5 um fingers, which lowers its VSG at ss, -40 C from 627 to 557 mV at the same gain (note "Follower distortion at the low-resistor crossing"). Its gate area grew from 24,000 to 37,094 um². A project row tone_source_room holds the source's room at 100 mV or more.
+     - tone bench: source room 171 mV at ss_cold (lowest), HD2 -66.9 and HD3 -75.5 dBc there. Crossings: HD3 CROSSING_HD3 dBc at ss, -40 C, 1.62 V with res and cap low.
+   * - D7
+     - serious against the goal
+     - Supply rejection -35.6 dB at ss_cold against the -50 dB goal. The pload line alone was worth 2.9 dB and the filter resistors' body 2.3 dB.
+     - The 30 line filter resistors sit over an n-well on vdd (0.8 dB at ss_cold on the changed design, -35.8 to -36.5 dB, psrr bench). More of pload's capacitance to vdd and the follower's and the stage's own paths were not tried, so the goal stays open.
+     - psrr bench, every corner: -36.85 dB at ss_cold (worst) to -40.07 dB (supply_rejection, limit -33 dB), and -41.51 dB referred to the EMF.
+   * - D8
+     - serious
+     - At ff_hot HD2 -53.5 dBc from the stage, and at ff_hot with 1.62 V HD3 -62.5 dBc against the -62 dBc row, which CI did not judge. The room under so, which sits at the input's VGS, was short.
+     - A level shift in puncap_feedback lifts so above the gate at the hot corners: a sink of 0 to 2.2 uA, near zero when cold, pulls from so through 45 kOhm in series with the feedback resistor (note "Stage room at the fast corners"). The load cascode grew from 8 to 16 units and the cascode gate replica's limiter from 2000 to 1000 um. Project rows tone_hd2_low_supply and tone_hd3_low_supply judge HD2 and HD3 at 1.62 V at ff_cold and ff_hot.
+     - tone bench: HD2 -60.8 dBc at ff_hot; HD3 -65.8 dBc at ff_hot and 1.62 V, with the input at 66 mV and the load cascode at 62 mV of room there.
+   * - E1
+     - moderate
+     - On a machine whose python3 is the distribution's (Debian's 3.13, externally managed), tools/setup.sh stopped at pip, so make and .ci/run failed within 5 s.
+     - tools/setup.sh makes a virtual environment in build/venv from the first python3 on PATH, installing Debian's python3-venv where the venv module is missing, and the Makefile, the benches' scripts and the model bench run from it.
+     - .ci/run on a clean clone of 7831c61 with an empty HOME and /usr/bin first on PATH (Python 3.13.5): exit status 0 in 569 s.
+   * - C1
+     - minor
+     - Comments that the runs did not bear out: 5 uA in the start-up sense device, 68 pF of timing capacitance, and 15, 16 and 49 mV of follower source room.
+     - Restated from runs: the sense device carries 0.28 to 0.88 uA (operating point of the bias block at the five corners), the pulse sees 25.8 to 41.6 pF (charge from ichg over the first inverter's switch point, 10 us ramp, schematic), and the follower's comments quote the tone bench.
+     - Reading of circuit/puncap_bias.sp, puncap_settle.sp and puncap_follower.sp.
+
+Review of the changed plan for the margins
+------------------------------------------
+
+The changed plan (the wider follower, the level shift in the feedback block with the larger load cascode, the ready detector at 90 % with hysteresis, and the line resistors over an n-well) was given with the specification alone to a reviewer who had no part in it. The reviewer read the plan's netlists and benches and ran its own cases with the extracted core, with the kit's mismatch on at fixed seeds where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with the figure
+   * - V1
+     - serious
+     - The trip and ripple benches still gave the feedback block four ports after it gained iref, so ngspice stopped and five of the new rows had no figure (note "Trip and ripple benches after the feedback block's new port").
+     - The benches give the feedback block its iref port, so its level shift's draw on iref loads the bias as in the chain.
+     - trip and ripple benches, every corner: every row has its figure.
+   * - V2
+     - serious
+     - At ss, -40 C, 1.62 V with res and cap low the release stood at 1.5845 V, and at 1.568 to 1.611 V over 20 seeds, six of them over the 1.59 V row. About 0.05 % of parts (normal fit, an estimate) would release above 1.62 V and keep settle high, with the feedback resistor and every filter bypassed. The release drifted about 95 mV above the reference sinks' saturation when cold and 27 mV when hot, and the mismatch row sat at ss_cold while ff_cold released higher.
+     - The replica's sink is at the reference sinks' length and carries 10 uA, its pfet sits behind a fixed 62-square drop that carries the core current, and the comparator takes 14 of 20 parts, so the release stands 47 to 66 mV above the sinks' saturation at every corner and crossing (note "Ready detector trip and hysteresis"). A replica pfet at the reference's length alone drifted the same way. The release mismatch row runs at ff_cold and ff_hot, where it is highest.
+     - trip bench: release 1.473 to 1.521 V at the five corners; 20 seeds at ff_cold 1.507 to 1.535 V and at ff_hot 1.507 to 1.535 V (ready_release_mismatch, 1.59 V). At the crossing ss, -40 C, 1.62 V with res low 1.537 V, and 1.524 to 1.553 V over 20 seeds (detector runs in a scratch worktree at commit 92e44e2).
+   * - V3
+     - serious
+     - ramp_stage_current missed at four corners (tt 3.13 %, ss_hot 2.22 %, ff_hot 3.41 %, ff_cold 4.04 %). After release the pload reference still rises with the supply, about 2 % per 100 mV at ff_hot, and the line followed through about 0.3 ms.
+     - The pload filter is four times faster (S4).
+     - ramp bench, every corner: 0.89 to 1.29 %.
+   * - V4
+     - minor
+     - Hysteresis over 20 seeds of 20.67 to 28.01 mV at ss_cold and 20.12 to 25.95 mV at ss, -40 C, 1.62 V with res and cap low, close to the 20 mV that 20 mV of ripple needs.
+     - The hysteresis was rebuilt with the detector (V2). It is not centred: it runs from about 22 mV when cold to 29 mV at ff_hot, because both halves grow with temperature.
+     - trip bench, 20 seeds: 21.95 to 24.31 mV at ss_cold and 27.35 to 29.27 mV at ff_hot (ready_hysteresis_mismatch, 20 to 30 mV). Not centred near 25 mV, so the margin is 1.95 mV at ss_cold and 0.73 mV at ff_hot over these seeds.
+
+The reviewer found that these held: every tone margin at the five corners and five crossings, with the follower's source at 132 mV or more; the level shift over 20 seeds at ff_hot and 1.62 V (72.3 to 93.5 mV, with the load cascode's DC room 168.9 to 216.4 mV); phase margins of 64.2 to 69.6 degrees; supply rejection; model agreement at ff_hot; one pulse under ripple at ss, -40 C with res low; start-up and brown-out at that crossing. These figures come from the reviewer's own runs on the plan before V2 and V3 were fixed.

@@ -125,6 +125,18 @@ def describe_run(run, config, commit="HEAD"):
             f"values.csv of {stamp:%Y-%m-%d %H:%M} UTC")
 
 
+def pending_rows(path, config):
+    """Names of the rows that signoff/pending lists for the configuration, as NAME:spec:ROW."""
+    prefix = f"{pathlib.Path(config).stem}:spec:"
+    names = set()
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            key = line.split(maxsplit=1)[0] if line.strip() else ""
+            if key.startswith(prefix):
+                names.add(key[len(prefix):])
+    return names
+
+
 def required_corners(row, corners):
     if "corners" in row:
         return row["corners"]
@@ -147,12 +159,20 @@ def source_label(row, run, problems):
     return f"mismatch samples, {label}" if "samples" in row else label
 
 
-def judge_rows(rows, values, corners, run, problems):
-    """Each row's cells per corner, with every missing or unreadable figure added to problems."""
+def judge_rows(rows, values, corners, run, problems, pending=frozenset()):
+    """Each row's cells per corner, with every missing or unreadable figure added to problems.
+
+    A row with no value at all that signoff/pending lists is shown as not built, and any other missing
+    figure is a problem.
+    """
     names = [corner["name"] for corner in corners]
     table = []
     for row in rows:
         records = values.get(row["name"], [])
+        if not records and row["name"] in pending:
+            cells = {corner: "not built (signoff/pending)" for corner in required_corners(row, corners)}
+            table.append({"row": row, "cells": cells, "values": {}, "source": "not built"})
+            continue
         words = point_words(row)
         cells, numbers = {}, {}
         for corner in required_corners(row, corners):
@@ -413,8 +433,8 @@ def write_tables(table, curves, corners, run_text, path):
     lines += ["", "The model bench runs each block at the corner, builds the model from those runs, and runs the "
               "whole chain's own .ac and .noise on the extracted core for comparison (transistors below). "
               "Cin is the model's, the number of input units times one unit's Cgg at 1 MHz. The input_cap row "
-              "measures the drawn core as a whole at its gate net, which adds the Miller part (the drain node swings "
-              "with the gate through Cgd) and the wiring, so it reads higher.", ""]
+              "gives the same N Cgg from a copy of one unit held at the drawn core's operating point, with the core "
+              "biased by its own load and bias blocks.", ""]
 
     # one line per model figure
     model_rows = []
@@ -449,7 +469,8 @@ def main():
 
         # check every row and every corner's files before anything is written
         problems = []
-        table = judge_rows(rows, values, corners, run, problems)
+        pending = pending_rows(ROOT / "signoff" / "pending", options.config)
+        table = judge_rows(rows, values, corners, run, problems, pending)
         curves = {}
         for corner in names:
             progress(f"reading the ac, noise and model runs at {corner}")

@@ -1,6 +1,6 @@
 # puncap
 
-puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance Ca, with 60 pF of cable and pad parasitic Cp on the input node. A 7.5 pF MIM capacitor Cf from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching. Its gate capacitance Cin = N Cgg (64 units of Cgg at the operating point, 48.6 to 52.7 pF over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin + Cw)/Ca, as in equation (17) of section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS". Cw is the wiring on the gate node (3.18 pF, drawn and estimated). The input_cap row gives N Cgg at the core's operating point, with the core biased by its own load and bias blocks, and the incap bench prints the whole gate node with its Miller part and wiring beside it as gate_node_pf.
+puncap is a low-noise preamplifier IP for the capacitive antenna of an AM car-radio tuner, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). The antenna EMF reaches the input through the 15 pF antenna capacitance Ca, with 60 pF of cable and pad parasitic Cp on the input node. A 7.5 pF MIM capacitor Cf from the input stage's output closes the loop, so the gain is set by the capacitor ratio (about 2). The input nfet array is sized by capacitive noise matching. Its gate capacitance Cin = N Cgg (64 units of Cgg at the operating point, 48.6 to 52.7 pF over the corners) lies between the thermal and the flicker optimum, so the noise referred to the EMF is the stage's voltage noise times (Ca + Cp + Cf + Cin + Cw)/Ca, as in equation (17) of section 4.2 of "Low-Noise Monolithic Amplifier Design: Bipolar versus CMOS". Cw is the wiring on the gate node (3.18 pF, drawn and estimated). The input_cap row gives N Cgg at the core's operating point, with the core biased by its own load and bias blocks, and the incap bench prints the whole gate node with its Miller part and wiring beside it as gate_node_pf (56.6 to 62.1 pF in the sign-off run below).
 
 A Python model (`puncap/model.py`) evaluates equations (17) to (20) from stated quantities: one unit's gm, capacitances and drain noise, N, Ca, Cp, Cf, Cw, and each other block's own noise from its own run at the same corner. It gives the gain error, the band noise and the noise against input width, and it is compared with the whole chain's `.noise` without taking anything from it. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, power-up and supply dips, every figure at every corner with its source and run, and the main curves.
 
@@ -32,48 +32,65 @@ The loop is closed around the input stage. R carries no DC current, so the gate 
 
 ## Results
 
-Every row at every corner, as the sign-off run inside the CI run on a clean clone at commit 0aa5972 gave it (`signoff run signoff/puncap.toml`, SIGNOFF PASS). The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's values.csv. Source says which netlist of the input core the row's runs simulated, read from each run's cells file. Every full-chain row simulates the extracted input core with the other six blocks on their schematics, which is why values.csv labels these rows schematic (the design item extracted_label in `signoff/pending`, until every block is drawn). model_agreement compares the model with the whole chain's `.noise` on that netlist. Noise figures come from `.noise` only. The mismatch rows use 20 fixed seeds at tt, and power_up_mismatch 20 at ss_hot.
+Every row at every corner, as the sign-off run inside the CI run on a clean clone at commit 7831c61 gave it (`signoff run signoff/puncap.toml`). That run ended SIGNOFF OPEN, because the control logic's seven rows are not built yet and stand in `signoff/pending`. Every other row is met. The datasheet's tables and curves come from the same run. The table was typed out by `tools/results_table.py` from that run's values.csv. Source says which netlist of the input core the row's runs simulated, read from each run's cells file. Every full-chain row simulates the extracted input core with the other six blocks on their schematics, which is why values.csv labels these rows schematic (the design item extracted_label in `signoff/pending`, until every block is drawn). The trip and ripple benches hold the bias, cascode gate replica, feedback and pulse blocks alone, so their rows read schematic. model_agreement compares the model with the whole chain's `.noise` on that netlist. Noise figures come from `.noise` only. The mismatch rows use 20 fixed seeds at tt, power_up_mismatch 20 at ss_hot, and the ready detector's rows 20 at the corners named in the table.
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_1mhz | ≤ 10 | nV/rtHz | extracted core | 7.132 met | 6.874 met | 8.29 met | 6.245 met | 7.612 met |
-| noise_band | ≤ 15 | uVrms | extracted core | 9.718 met | 9.391 met | 11.13 met | 8.668 met | 10.34 met |
-| gain | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.736 met | 4.664 met | 4.728 met | 6.793 met | 6.701 met |
-| flatness | ≤ 0.5 | dB | extracted core | 0.01409 met | 0.02357 met | 0.02144 met | 0.005899 met | 0.00425 met |
-| hp_corner | ≤ 20 | kHz | extracted core | 3.92 met | 3.26 met | 3.026 met | 5.163 met | 4.729 met |
-| phase_margin | ≥ 50 | deg | extracted core | 66.33 met | 68.81 met | 66.53 met | 65.65 met | 64.44 met |
-| bias_settle | ≤ 10 | % | extracted core | 0.02539 met | 0.07379 met | 0.05291 met | 0.006996 met | 0.01439 met |
-| supply_current | ≤ 7 | mA | extracted core | 6.093 met |  |  |  |  |
-| input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 58.78 met | 57.86 met | 57.13 met | 62.43 met | 70.95 met |
-| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.733 met |  |  |  |  |
-| tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.733 met | 4.651 met | 4.719 met | 6.791 met | 6.688 met |
-| model_agreement | ≤ 1.5 | dB | model against the extracted core | 0.0008731 met | 0.0002218 met | 0.001128 met | 0.0004774 met | 0.0002608 met |
-| bias_mismatch | ≤ 0.05 |  | extracted core | 0.012 met, sigma/mean of 20 samples |  |  |  |  |
-| out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.00189 met, sigma of 20 samples |  |  |  |  |
-| hd3 (stretch) | ≤ -60 | dBc | extracted core | -78.55 met |  |  |  |  |
-| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | extracted core | 7.132 **missed** |  |  |  |  |
-| gain_band_min | ≥ 4.5 | dB | extracted core | 5.731 met | 4.656 met | 4.723 met | 6.789 met | 6.699 met |
-| gain_band_max | ≤ 7.5 | dB | extracted core | 5.745 met | 4.679 met | 4.744 met | 6.795 met | 6.703 met |
-| tone_headroom | ≥ 0 | mV | extracted core | 104.5 met | 85.15 met | 111.7 met | 89.9 met | 51.13 met |
-| tone_headroom_low_supply, vdd=1.62 | ≥ 0 | mV | extracted core | 102.3 met |  |  | 85.53 met | 50.6 met |
-| tone_level | ≥ 0.291 and ≤ 0.309 | V | extracted core | 0.2999 met | 0.2995 met | 0.2996 met | 0.3001 met | 0.2996 met |
-| tone_hd2 | ≤ -50 | dBc | extracted core | -70.91 met | -57.41 met | -65.62 met | -74.62 met | -53.57 met |
-| tone_hd3 | ≤ -62 | dBc | extracted core | -78.55 met | -67.02 met | -67.56 met | -85.89 met | -65.8 met |
-| supply_rejection | ≤ -33 | dB | extracted core | -38.74 met | -35.56 met | -37.94 met | -39.06 met | -39.26 met |
-| supply_rejection_emf | ≤ -38 | dB | extracted core | -44.48 met | -40.24 met | -42.69 met | -45.85 met | -45.96 met |
-| supply_current_corners | ≥ 3.5 and ≤ 10 | mA | extracted core | 6.093 met | 4.067 met | 6.22 met | 6.143 met | 8.908 met |
-| out_dc_level | ≥ 0.7 and ≤ 1.45 | V | extracted core | 1.066 met | 1.296 met | 0.9741 met | 1.147 met | 0.8315 met |
-| release | ≤ 40 | us | extracted core | 28.67 met | 28.24 met | 29.19 met | 28.51 met | 28.28 met |
-| power_up_recovery | ≤ 1 | % | extracted core | 0.006802 met | 0.007514 met | 0.004514 met | 0.006314 met | 0.006075 met |
-| power_up_mismatch | ≤ 1 | % | extracted core |  |  | 0.005293 met, worst of 20 samples |  |  |
-| ramp_recovery | ≤ 1 | % | extracted core | 0.01891 met | 0.004968 met | 0.104 met | 0.09235 met | 0.07116 met |
-| brownout_recovery | ≤ 1 | % | extracted core | 0.005676 met | 0.004814 met | 0.003221 met | 0.005965 met | 0.005341 met |
+| noise_1mhz | ≤ 10 | nV/rtHz | extracted core | 7.129 met | 6.871 met | 8.282 met | 6.246 met | 7.569 met |
+| noise_band | ≤ 15 | uVrms | extracted core | 9.737 met | 9.407 met | 11.15 met | 8.695 met | 10.33 met |
+| gain | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.728 met | 4.667 met | 4.723 met | 6.773 met | 6.743 met |
+| flatness | ≤ 0.5 | dB | extracted core | 0.008267 met | 0.01703 met | 0.01519 met | 0.003911 met | 0.004815 met |
+| hp_corner | ≤ 20 | kHz | extracted core | 3.888 met | 3.234 met | 2.997 met | 5.123 met | 4.686 met |
+| phase_margin | ≥ 50 | deg | extracted core | 66.54 met | 69.6 met | 66.76 met | 66.48 met | 64.2 met |
+| bias_settle | ≤ 10 | % | extracted core | 0.04786 met | 0.1366 met | 0.07125 met | 0.02403 met | 0.02275 met |
+| supply_current | ≤ 7 | mA | extracted core | 6.099 met |  |  |  |  |
+| input_cap | ≥ 27.5 and ≤ 82.5 | pF | extracted core | 50.14 met | 51.63 met | 48.49 met | 52.73 met | 50.97 met |
+| tone_tt | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.724 met |  |  |  |  |
+| tone | ≥ 4.5 and ≤ 7.5 | dB | extracted core | 5.724 met | 4.659 met | 4.715 met | 6.771 met | 6.738 met |
+| model_agreement | ≤ 1.5 | dB | model against the extracted core | 0.0001906 met | 0.0002969 met | 0.001019 met | 0.0007787 met | 0.0007569 met |
+| bias_mismatch | ≤ 0.05 |  | extracted core | 0.0121 met, sigma/mean of 20 samples |  |  |  |  |
+| out_dc_mismatch | ≤ 0.01 | V | extracted core | 0.002005 met, sigma of 20 samples |  |  |  |  |
+| hd3 (stretch) | ≤ -60 | dBc | extracted core | -77.63 met |  |  |  |  |
+| noise_1mhz_typical (stretch) | ≤ 7 | nV/rtHz | extracted core | 7.129 **missed** |  |  |  |  |
+| logic_failures | ≤ 0 |  |  | not built | not built | not built | not built | not built |
+| logic_unknowns | ≤ 0 |  |  | not built | not built | not built | not built | not built |
+| flow_violations | ≤ 0 |  |  | not built | not built | not built | not built | not built |
+| setup_slack_slow | ≥ 0 | ns |  | not built | not built | not built | not built | not built |
+| hold_slack_slow | ≥ 0 | ns |  | not built | not built | not built | not built | not built |
+| setup_slack_fast | ≥ 0 | ns |  | not built | not built | not built | not built | not built |
+| hold_slack_fast | ≥ 0 | ns |  | not built | not built | not built | not built | not built |
+| gain_band_min | ≥ 4.5 | dB | extracted core | 5.726 met | 4.663 met | 4.721 met | 6.771 met | 6.74 met |
+| gain_band_max | ≤ 7.5 | dB | extracted core | 5.734 met | 4.68 met | 4.737 met | 6.775 met | 6.745 met |
+| tone_headroom | ≥ 0 | mV | extracted core | 104.4 met | 84.65 met | 116.5 met | 89.34 met | 66.14 met |
+| tone_headroom_low_supply, vdd=1.62 | ≥ 0 | mV | extracted core | 102.2 met |  |  | 77.99 met | 61.53 met |
+| tone_source_room | ≥ 100 | mV | extracted core | 559.8 met | 170.9 met | 436.6 met | 676.6 met | 860.3 met |
+| tone_level | ≥ 0.291 and ≤ 0.309 | V | extracted core | 0.2999 met | 0.2997 met | 0.2997 met | 0.3 met | 0.2999 met |
+| tone_hd2 | ≤ -50 | dBc | extracted core | -67.24 met | -66.88 met | -63.97 met | -70 met | -60.82 met |
+| tone_hd3 | ≤ -62 | dBc | extracted core | -77.63 met | -75.54 met | -69.42 met | -85.68 met | -74.91 met |
+| tone_hd2_low_supply, vdd=1.62 | ≤ -50 | dBc | extracted core |  |  |  | -80.4 met | -71.5 met |
+| tone_hd3_low_supply, vdd=1.62 | ≤ -62 | dBc | extracted core |  |  |  | -81.08 met | -65.83 met |
+| supply_rejection | ≤ -33 | dB | extracted core | -39.27 met | -36.85 met | -38.06 met | -40.07 met | -39.44 met |
+| supply_rejection_emf | ≤ -38 | dB | extracted core | -45 met | -41.51 met | -42.79 met | -46.85 met | -46.19 met |
+| supply_current_corners | ≥ 3.5 and ≤ 10 | mA | extracted core | 6.099 met | 4.072 met | 6.225 met | 6.151 met | 8.914 met |
+| out_dc_level | ≥ 0.7 and ≤ 1.45 | V | extracted core | 0.9922 met | 1.226 met | 0.9167 met | 1.07 met | 0.839 met |
+| release | ≤ 40 | us | extracted core | 28.88 met | 28.42 met | 29.52 met | 28.63 met | 28.51 met |
+| power_up_recovery | ≤ 1 | % | extracted core | 0.1174 met | 0.01255 met | 0.008365 met | 0.004028 met | 0.005143 met |
+| power_up_mismatch | ≤ 1 | % | extracted core |  |  | 0.0102 met, worst of 20 samples |  |  |
+| ramp_recovery | ≤ 1 | % | extracted core | 0.5059 met | 0.2333 met | 0.377 met | 0.3363 met | 0.617 met |
+| ramp_stage_current | ≤ 2 | % | extracted core | 1.246 met | 1.044 met | 0.8925 met | 1.293 met | 1.001 met |
+| ready_release | ≤ 1.59 | V | schematic | 1.499 met | 1.495 met | 1.473 met | 1.52 met | 1.521 met |
+| ready_release_mismatch | ≤ 1.59 | V | schematic |  |  |  | 1.535 met, worst of 20 samples | 1.535 met, worst of 20 samples |
+| ready_hysteresis | ≥ 20 and ≤ 30 | mV | schematic | 24.89 met | 23.24 met | 24.05 met | 24.87 met | 28.5 met |
+| ready_hysteresis_mismatch | ≥ 20 and ≤ 30 | mV | schematic |  | 24.31 met, worst of 20 samples |  |  | 29.27 met, worst of 20 samples |
+| ripple_pulses | ≥ 1 and ≤ 1 |  | schematic | 1 met | 1 met | 1 met | 1 met | 1 met |
+| brownout_recovery | ≤ 1 | % | extracted core | 0.005969 met | 0.004154 met | 0.002758 met | 0.005617 met | 0.002699 met |
 | brownout_refire | ≥ 1 |  | extracted core | 1 met | 1 met | 1 met | 1 met | 1 met |
-| settle_level | ≤ 10 | mV | extracted core | 0.1456 met | 0.1264 met | 0.1814 met | 0.007628 met | 0.3168 met |
+| settle_level | ≤ 10 | mV | extracted core | 0.1646 met | 0.146 met | 0.1992 met | 0.02942 met | 0.3379 met |
 | sink_load_room | ≥ 0 | mV | extracted core | 322.2 met | 153.9 met | 181.5 met | 469.5 met | 471.4 met |
 | sink_follower_room | ≥ 0 | mV | extracted core | 674.2 met | 413.8 met | 587.9 met | 772.8 met | 936.9 met |
-| sink_cascode_room | ≥ 0 | mV | extracted core | 611.7 met | 425.9 met | 342.5 met | 863 met | 762.3 met |
-| replica_room | ≥ 0 | mV | extracted core | 270.1 met | 117.3 met | 124.9 met | 423.2 met | 402.8 met |
+| sink_cascode_room | ≥ 0 | mV | extracted core | 672.6 met | 472.3 met | 412.1 met | 914.8 met | 841.9 met |
+| replica_room | ≥ 0 | mV | extracted core | 174.6 met | 53.79 met | 23.64 met | 344.9 met | 273.5 met |
+| model_agreement_tight | ≤ 0.1 | dB | model against the extracted core | 0.0001906 met | 0.0002969 met | 0.001019 met | 0.0007787 met | 0.0007569 met |
 
 The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C, res and cap high), ff_cold and ff_hot (ff, 1.98 V, -40 and 105 C, res and cap low). The rows from gain_band_min down are the project's own:
 
@@ -100,7 +117,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
 
 The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB and the stage's finite loop gain and the follower's loss into 10 kOhm take about 0.35 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
 
-HD2 and HD3 at the rated output miss the project's aim of -66 dBc at three corners. At ff_hot the input and its cascode share about 186 mV of room under `so`, and the cascode gate replica's shift limiter takes HD3 there from -61.0 to -65.8 dBc at the cost of the input's room (51 mV). At ss_cold the follower's source runs near the edge of saturation and gives -57.4 dBc of HD2. A follower three times as wide met the aim at ss_cold and tt but was not kept for its area (notes "Cascode gate at the hot corners" and "Follower second harmonic at ss_cold").
+HD2 and HD3 at the rated output reach the project's aim of -66 dBc at tt, ss_cold and ff_cold. At ff_hot the level shift lifts `so` 90 mV above the gate, which gives the input 66 mV and its cascode 213 mV of room and took HD2 from -53.6 to -60.8 dBc (note "Stage room at the fast corners"). At 1.62 V the load cascode then has 62 mV left at ff_hot, where HD3 is -65.8 dBc against the -62 dBc row. At ss_hot HD2 is -64.0 dBc, from the stage. At ss_cold the follower's source no longer limits: the wider follower in 3 um fingers lowers its VSG, so the source keeps 171 mV and HD2 is -66.9 dBc (note "Follower distortion at the low-resistor crossing"). The follower's gate area grew from 24,000 to 37,094 um² for this.
 
 ### Headroom
 
@@ -108,55 +125,58 @@ vds - vdsat in mV at the worse peak of the rated output, from the tone bench of 
 
 | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold at 1.62 V | ff_hot at 1.62 V | tt at 1.62 V |
 |---|---|---|---|---|---|---|---|---|
-| Input unit | 104 | 85 | 112 | 90 | 51 | 86 | 51 | 102 |
-| Input cascode | 190 | 305 | 113 | 268 | 138 | 273 | 141 | 193 |
-| Load | 145 | 104 | 168 | 133 | 185 | 92 | 141 | 123 |
-| Load cascode | 393 | 354 | 129 | 631 | 383 | 327 | 77 | 242 |
-| Follower | 851 | 1104 | 747 | 943 | 585 | 934 | 578 | 846 |
-| Follower source | 485 | 101 | 379 | 599 | 868 | 254 | 521 | 312 |
+| Input unit | 104 | 85 | 116 | 89 | 66 | 85 | 65 | 102 |
+| Input cascode | 191 | 305 | 123 | 269 | 213 | 274 | 207 | 193 |
+| Load | 139 | 96 | 161 | 129 | 175 | 78 | 127 | 114 |
+| Load cascode | 435 | 385 | 165 | 666 | 355 | 371 | 62 | 286 |
+| Follower | 790 | 1040 | 704 | 878 | 616 | 869 | 600 | 785 |
+| Follower source | 560 | 171 | 437 | 677 | 860 | 330 | 521 | 387 |
 
 ### Noise by block
 
-Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`make contributions` at commit 0aa5972, extracted core, the same circuit as the sign-off run). Groups add in power.
+Density referred to the EMF in nV/rtHz, from `.noise` with per-device contributions (`make contributions` at commit 7831c61, extracted core, the same circuit as the sign-off run). Groups add in power. The feedback resistor's group holds the level shift's 45 kOhm, which is in series with it, and the level shift's group holds its sink and the sink's bias.
 
 | Group | tt 150 kHz | tt 1 MHz | ss_hot 150 kHz | ss_hot 1 MHz |
 |---|---|---|---|---|
-| Input array | 11.20 | 6.72 | 12.23 | 7.75 |
-| Feedback resistor | 3.97 | 0.75 | 4.19 | 0.87 |
-| Load and its cascode | 2.52 | 2.07 | 3.04 | 2.56 |
-| Bias, its mirrors, line filters and ready detector | 2.21 | 0.35 | 2.35 | 0.40 |
-| Input cascodes | 0.77 | 0.42 | 0.78 | 0.45 |
-| Follower source | 0.65 | 0.58 | 0.79 | 0.72 |
-| Follower | 0.47 | 0.46 | 0.64 | 0.63 |
+| Input array | 11.20 | 6.72 | 12.24 | 7.76 |
+| Feedback resistor | 3.96 | 0.75 | 4.17 | 0.87 |
+| Bias, its mirrors, line filters and ready detector | 3.11 | 0.41 | 3.21 | 0.43 |
+| Load and its cascode | 2.53 | 2.07 | 3.03 | 2.55 |
+| Input cascodes | 0.77 | 0.42 | 0.75 | 0.44 |
+| Follower source | 0.58 | 0.52 | 0.73 | 0.67 |
+| Follower | 0.42 | 0.41 | 0.57 | 0.56 |
 | Replica and cascode gate filter | 0.16 | 0.02 | 0.16 | 0.02 |
+| Level shift | 0.09 | 0.02 | 0.31 | 0.07 |
+
+The bias group rose from 2.21 to 3.11 nV/rtHz at 150 kHz at tt when the pload filter was made four times faster, so that the stage current follows the supply after a slow ramp (note "Stage current after a slow supply ramp"). That cost 0.3 % of band noise.
 
 ### Noise model
 
-The model bench (`puncap/model_bench.py`, decks in `bench/model/`) first runs the whole chain's `.op`, which biases every block deck, and the chain's `.ac` and `.noise`, which are used for the comparison alone. Each block then runs on its own: one input unit (gm, gds, Cgg, Cgd and its drain noise fitted as 4kT gamma gm plus K/f^af, at the chain's gate voltage and at steps around it for the width curve), one cascode (its two-port and channel noise), the MIM units alone (Cf), the feedback resistor (fitted as a uniform RC line), the load, the follower into the rated load, and the bias lines with the blocks that they drive. Cw and the core's other wiring capacitors are read from the extracted netlist. No device figure is typed in. The model solves the gate node, the units' drain node and `so` for each source. The drawn core run with each port driven is printed beside the model's figures as a bookkeeping check only. `tools/results_table.py --model` typed the table below from the model.json files of the same sign-off run as the results table (extracted core).
+The model bench (`puncap/model_bench.py`, decks in `bench/model/`) first runs the whole chain's `.op`, which biases every block deck, and the chain's `.ac` and `.noise`, which are used for the comparison alone. Each block then runs on its own: one input unit (gm, gds, Cgg, Cgd and its drain noise fitted as 4kT gamma gm plus K/f^af, at the chain's gate voltage and at steps around it for the width curve), one cascode (its two-port and channel noise), the MIM units alone (Cf), the feedback block (the resistor and the level shift's series resistor fitted as a uniform RC line, and the level shift's sink as one noise current drawn from the gate node and from `so`), the load, the follower into the rated load, and the bias lines with the blocks that they drive. Cw and the core's other wiring capacitors are read from the extracted netlist. No device figure is typed in. The model solves the gate node, the units' drain node and `so` for each source. The drawn core is run with each port driven, and the bench fails when its gate capacitance, drain gain, gm or output conductance differs from the model's sum of the blocks by more than 0.5 %, or when the array's or the resistor's noise leaves 0.99 to 1.01 of the model's, so that a block deck that no longer describes the drawn circuit stops the bench. `tools/results_table.py --model` typed the table below from the model.json files of the same sign-off run as the results table (extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band noise, model (uVrms) | 9.718 | 9.392 | 11.134 | 8.668 | 10.345 |
-| Band noise, chain .noise (uVrms) | 9.719 | 9.392 | 11.136 | 8.669 | 10.345 |
-| Difference (dB) | 0.0009 | 0.0002 | 0.0011 | 0.0005 | 0.0003 |
-| Noise at 1 MHz, model (nV/rtHz) | 7.131 | 6.874 | 8.288 | 6.243 | 7.610 |
-| Noise at 1 MHz, chain .noise (nV/rtHz) | 7.132 | 6.874 | 8.290 | 6.245 | 7.612 |
-| Gain at 1 MHz, model (dB) | 5.742 | 4.669 | 4.733 | 6.800 | 6.713 |
-| Gain at 1 MHz, chain .ac (dB) | 5.736 | 4.664 | 4.728 | 6.793 | 6.701 |
-| Model gain against 20 log(Ca/Cf) (dB) | -0.278 | -0.351 | -0.287 | -0.286 | -0.373 |
-| Loop gain at 1 MHz (dB) | 34.1 | 32.6 | 33.1 | 34.8 | 32.9 |
-| gamma of one unit | 1.72 | 1.49 | 1.81 | 1.58 | 1.85 |
-| Flicker corner of one unit (kHz) | 801 | 953 | 557 | 1302 | 687 |
-| Cin = N Cgg (pF) | 50.1 | 51.6 | 48.6 | 52.7 | 51.6 |
+| Band noise, model (uVrms) | 9.738 | 9.409 | 11.146 | 8.697 | 10.327 |
+| Band noise, chain .noise (uVrms) | 9.738 | 9.408 | 11.148 | 8.696 | 10.327 |
+| Difference (dB) | 0.0002 | 0.0003 | 0.0010 | 0.0008 | 0.0008 |
+| Noise at 1 MHz, model (nV/rtHz) | 7.127 | 6.870 | 8.280 | 6.245 | 7.566 |
+| Noise at 1 MHz, chain .noise (nV/rtHz) | 7.129 | 6.871 | 8.282 | 6.246 | 7.569 |
+| Gain at 1 MHz, model (dB) | 5.734 | 4.673 | 4.728 | 6.781 | 6.753 |
+| Gain at 1 MHz, chain .ac (dB) | 5.728 | 4.667 | 4.723 | 6.773 | 6.743 |
+| Model gain against 20 log(Ca/Cf) (dB) | -0.286 | -0.348 | -0.293 | -0.305 | -0.333 |
+| Loop gain at 1 MHz (dB) | 32.8 | 31.3 | 31.8 | 33.6 | 32.7 |
+| gamma of one unit | 1.72 | 1.49 | 1.81 | 1.58 | 1.86 |
+| Flicker corner of one unit (kHz) | 801 | 953 | 558 | 1301 | 700 |
+| Cin = N Cgg (pF) | 50.1 | 51.6 | 48.5 | 52.7 | 50.9 |
 | Cw, wiring on the gate node (pF) | 3.18 | 3.18 | 3.18 | 3.18 | 3.18 |
-| Resistor and bypass on the gate node (pF) | 0.09 | 0.12 | 0.12 | 0.07 | 0.07 |
+| Resistor and bypass on the gate node (pF) | 0.10 | 0.12 | 0.12 | 0.07 | 0.07 |
 | Cf (pF) | 7.50 | 8.42 | 8.42 | 6.63 | 6.63 |
-| Noise gain (Ca + Cp + Cf + Cin + Cw)/Ca | 9.061 | 9.221 | 9.019 | 9.173 | 9.098 |
+| Noise gain (Ca + Cp + Cf + Cin + Cw)/Ca | 9.061 | 9.223 | 9.013 | 9.174 | 9.055 |
 | Thermal optimum, a third of the rest of the gate node (pF) | 28.6 | 28.9 | 28.9 | 28.3 | 28.3 |
-| Cin of least band noise (pF) | 43.7 | 43.7 | 39.3 | 47.9 | 44.2 |
-| Units of least band noise | 55.2 | 53.5 | 51.0 | 57.8 | 54.0 |
+| Cin of least band noise (pF) | 43.6 | 43.5 | 39.3 | 47.7 | 43.5 |
+| Units of least band noise | 55.1 | 53.3 | 51.1 | 57.5 | 53.8 |
 
-The model's band noise lies within 0.0011 dB of the chain's at every corner, and its gain 0.005 to 0.012 dB above the chain's. The agreement is close because every term is solved on the same small-signal network that the chain holds, from its blocks' own runs, and it is not built in: scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain from 9.06 to 9.73 and the band noise from 9.718 to 10.407 uVrms (`python3 -m puncap.model_bench --again FOLDER --cgg-scale 1.2` on the tt model run of the same sign-off run), and tests/test_model.py checks the model against a three-node network with a known answer (note "Model agreement by construction"). The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 49 to 53 pF. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)).
+The model's band noise lies within 0.0010 dB of the chain's at every corner (model_agreement_tight holds it at 0.1 dB), and its gain 0.005 to 0.010 dB above the chain's. The agreement is close because every term is solved on the same small-signal network that the chain holds, from its blocks' own runs, and it is not built in. Scaling the unit's Cgg by 1.2 at tt raises Cin from 50.1 to 60.2 pF, the noise gain from 9.06 to 9.73 and the band noise from 9.738 to 10.429 uVrms (`build/venv/bin/python3 -m puncap.model_bench --again FOLDER --cgg-scale 1.2` on the tt model run of the same sign-off run), and the bench then refuses the model, because its gate capacitance no longer matches the drawn core's. tests/test_model.py reruns the unit deck of a schematic model run with a capacitor of 0.2 Cgg on the unit's gate and checks that the bench refuses it and that the model's band noise moves as equation (17) gives (+0.606 against +0.609 dB), and it checks the model against a three-node network with a known answer (note "Model agreement by construction"). The Cin of least band noise is 39 to 48 pF, inside the 27.5 to 82.5 pF window and below the drawn array's 48.5 to 52.7 pF. `make width` checks the model's width curve against the whole chain at nine unit counts on the schematics ([doc/width.rst](doc/width.rst)).
 
 ### Crossings
 
