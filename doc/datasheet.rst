@@ -24,7 +24,7 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Case
      - Behaviour
    * - Supply ramp of 10 us from 0 V
-     - ``settle`` falls RELEASE_RANGE us after the start of the ramp at the five corners, and RELEASE_CROSSING us at the slowest crossing (CROSSING_NAME). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
+     - ``settle`` falls 28.4 to 29.5 us after the start of the ramp at the five corners, and 36.3 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
    * - Slow supply ramp (1 ms)
      - ``settle`` falls about 20 us after the supply passes the release. The stage current is then still 4 to 14 % low, because the bias lines' reference keeps rising with the supply, and it is within 2 % of its operating point 200 us after the end of the ramp (row ramp_stage_current). The output is within 1 % of its DC level 50 us after the end of the ramp (row ramp_recovery). Gain and noise follow the stage current, so allow 200 us after a slow ramp before you rely on the noise figures.
    * - Dip below the clamp, 2 us or longer, to any level down to 0 V
@@ -150,6 +150,6 @@ Open items
 - The stretch row noise_1mhz_typical (7 nV/rtHz at tt) is missed on the extracted core (7.13 nV/rtHz), mainly because the drawn core's wiring adds capacitance to ``in``. A stretch row gates nothing. A stage current of 5.75 mA met it at tt but took 0.02 dB from the gain at ss_cold, where the gain margin is smallest, so it was not kept. The note "Typical noise goal at 1 MHz" (doc/notes) records the three attempts.
 - HD2 and HD3 at the rated 0.3 Vpp output reach -66 dBc or lower at tt, ss_cold and ff_cold. The worst figures are HD2 -60.8 dBc at ff_hot and -64.0 dBc at ss_hot, from the input stage, and HD3 -65.8 dBc at ff_hot with a 1.62 V supply, where the load cascode has least room. The rows tone_hd2 and tone_hd3 bound them at -50 and -62 dBc at every corner, and at 1.62 V at the fast corners. The specification's HD3 goal of -60 dBc at tt is met (-77.6 dBc).
 - The supply current is 4.07 mA (ss_cold), 6.10 mA (tt) and 8.91 mA (ff_hot). The specification's 7 mA holds at 1.8 V, 27 C and typical process, where it is met. More than 7 mA flows at ff_hot and at the hot, low-supply crossings.
-- At the crossing ff, -40 C, 1.98 V with res and cap high the stage current is 2.21 % off its operating point 200 us after the end of a 1 ms ramp, over the 2 % of the project row ramp_stage_current (page "Crossing corners", ``make crossings``).
+- At the two cold crossings with a 1.98 V supply and res and cap high the stage current is 2.34 % (ff) and 2.09 % (ss) off its operating point 200 us after the end of a 1 ms ramp, over the 2 % of the project row ramp_stage_current, and at the two hot crossings with a 1.62 V supply the ready detector's replica sink is 5.6 and 12.4 mV into triode at the operating point (page "Crossing corners", ``make crossings``). The detector still releases there, at 1.52 and 1.54 V.
 - Six of the seven blocks have no layout yet. Every full-chain figure simulates the extracted input core with the other blocks on their schematics, so values.csv labels the rows schematic.
 - The gain bank for FM-band use and its control logic are not built. The specification's rows for the control logic are listed in ``signoff/pending`` and shown as not built in the table above.

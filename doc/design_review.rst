@@ -404,7 +404,7 @@ The landed project was re-run on a clean clone with an empty HOME and read for t
      - moderate
      - After a 1 ms supply ramp at tt the stage current was 9.7 % low when settle fell and 6.2 % low 50 us after the ramp, within 1 % only 1.7 ms after it (15.5 % and 9.2 % at ss, -40 C, 1.98 V). The output read correct throughout, so no row saw it.
      - The ready detector was rebuilt with a larger replica and hysteresis (S5, V2), and the pload line's filter is four times faster at the same filter noise (0.93 MOhm and 122 pF for 3.7 MOhm and 61 pF, note "Stage current after a slow supply ramp"), because the reference keeps rising with the supply after any release below 1.62 V. A project row ramp_stage_current holds the stage current within 2 % of its operating point 200 us after the end of a 1 ms ramp. The fix first built, a release at 90 % of the replica's current, met neither the row nor V2 on its own.
-     - ramp bench, every corner: 0.89 to 1.29 % (ff_cold), with the stage current 3.7 to 13.8 % low when settle falls and the output within 0.62 % 50 us after the ramp (ramp_recovery). Missed at the crossing ff, -40 C, 1.98 V with res and cap high (2.21 %), listed in signoff/pending.
+     - ramp bench, every corner: 0.89 to 1.29 % (ff_cold), with the stage current 3.7 to 13.8 % low when settle falls and the output within 0.62 % 50 us after the ramp (ramp_recovery). Missed at the two cold crossings with 1.98 V and res and cap high (2.34 % at ff and 2.09 % at ss, ``make crossings`` at commit 2c85326), listed in signoff/pending.
    * - S5
      - minor
      - The ready detector had no hysteresis: with 20 mV of 100 kHz ripple on a 5 ms ramp it chattered 10 to 12 times around its trip. ichg was released with ready at 38 to 46 % of vdd, 6 to 10 mV of supply below the trip that the comments gave.
@@ -414,7 +414,7 @@ The landed project was re-run on a clean clone with an empty HOME and read for t
      - serious
      - HD3 -60.5 dBc at ss, -40 C, 1.62 V with res and cap low against the -62 dBc row, and HD2 -57.5 dBc at ss_cold. The follower's source swung across its knee with 62 mV of room while tone_headroom passed.
      - The follower is 64 units of pfet_01v8_lvt w=504 l=1.15 in 3 um fingers instead of 32 of w=500 l=1.5 in 5 um fingers, which lowers its VSG at ss, -40 C from 627 to 557 mV at the same gain (note "Follower distortion at the low-resistor crossing"). Its gate area grew from 24,000 to 37,094 um². A project row tone_source_room holds the source's room at 100 mV or more.
-     - tone bench: source room 171 mV at ss_cold (lowest), HD2 -66.9 and HD3 -75.5 dBc there. Crossings: HD3 CROSSING_HD3 dBc at ss, -40 C, 1.62 V with res and cap low.
+     - tone bench: source room 171 mV at ss_cold (lowest), HD2 -66.9 and HD3 -75.5 dBc there. Crossings: HD3 -71.4 dBc and source room 132 mV at ss, -40 C, 1.62 V with res and cap low (``make crossings`` at commit 2c85326).
    * - D7
      - serious against the goal
      - Supply rejection -35.6 dB at ss_cold against the -50 dB goal. The pload line alone was worth 2.9 dB and the filter resistors' body 2.3 dB.
@@ -459,7 +459,7 @@ The changed plan (the wider follower, the level shift in the feedback block with
      - serious
      - At ss, -40 C, 1.62 V with res and cap low the release stood at 1.5845 V, and at 1.568 to 1.611 V over 20 seeds, six of them over the 1.59 V row. About 0.05 % of parts (normal fit, an estimate) would release above 1.62 V and keep settle high, with the feedback resistor and every filter bypassed. The release drifted about 95 mV above the reference sinks' saturation when cold and 27 mV when hot, and the mismatch row sat at ss_cold while ff_cold released higher.
      - The replica's sink is at the reference sinks' length and carries 10 uA, its pfet sits behind a fixed 62-square drop that carries the core current, and the comparator takes 14 of 20 parts, so the release stands 47 to 66 mV above the sinks' saturation at every corner and crossing (note "Ready detector trip and hysteresis"). A replica pfet at the reference's length alone drifted the same way. The release mismatch row runs at ff_cold and ff_hot, where it is highest.
-     - trip bench: release 1.473 to 1.521 V at the five corners; 20 seeds at ff_cold 1.507 to 1.535 V and at ff_hot 1.507 to 1.535 V (ready_release_mismatch, 1.59 V). At the crossing ss, -40 C, 1.62 V with res low 1.537 V, and 1.524 to 1.553 V over 20 seeds (detector runs in a scratch worktree at commit 92e44e2).
+     - trip bench: release 1.473 to 1.521 V at the five corners; 20 seeds at ff_cold 1.507 to 1.535 V and at ff_hot 1.507 to 1.535 V (ready_release_mismatch, 1.59 V). Over 20 seeds at ss_cold 1.482 to 1.512 V, and at the crossing ss, -40 C, 1.62 V with res low 1.537 V nominal and 1.524 to 1.553 V (detector runs in a scratch worktree at commit 92e44e2, note "Ready detector trip and hysteresis").
    * - V3
      - serious
      - ramp_stage_current missed at four corners (tt 3.13 %, ss_hot 2.22 %, ff_hot 3.41 %, ff_cold 4.04 %). After release the pload reference still rises with the supply, about 2 % per 100 mV at ff_hot, and the line followed through about 0.3 ms.

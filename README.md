@@ -22,13 +22,13 @@ Every block is a hand-written SPICE subcircuit under `circuit/`, except `circuit
                                                cascoded pfet load (pload, pcasc)   source (pfol)
 
  puncap_bias: beta multiplier with start-up; filtered lines pload, pcasc, pfol; iref to the replica;
-              ready detector that holds ichg at vss until its replica of the pload reference carries 90 % of its
-              current, with about 25 mV of hysteresis
+              ready detector that holds ichg at vss until the supply is 47 to 66 mV past the point where the
+              reference sinks saturate, with 23 to 29 mV of hysteresis
  puncap_cascode_bias: replica of four input units under a shift with an lvt limiter, 1 MOhm filter and 360 pF on ncg
  puncap_settle: power-on pulse (settle, settle_n) timed by a current from the bias (ichg)
 ```
 
-The loop is closed around the input stage. R carries no DC current, so the gate sits at `so` less the level shift's step, which is zero when cold and reaches 90 mV at ff_hot, where the input and its cascode need the room. The follower buffers `so` into the load. While `settle` is high, nfet switches short R and the three gate-line filter resistors, and lvt pfet switches (driven by `settle_n`) short the cascode gate filter and, beside its nfet, the pfol filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs, and a ready detector in puncap_bias (a replica of the pload reference with a current comparator) holds that capacitor at vss until the replica carries 90 % of its current. The detector has about 25 mV of supply hysteresis, so ripple near its trip fires the pulse once. The pulse therefore runs from the moment the bias lines' references are valid, on any supply ramp from 1 us to 10 ms, and it fires again after a supply dip that takes them out of saturation. With a 10 us supply ramp `settle` falls 28.2 to 29.2 us after the ramp starts at the five corners and 36.1 us at the slowest crossing, and the chain carries no signal before then.
+The loop is closed around the input stage. R carries no DC current, so the gate sits at `so` less the level shift's step, which is zero when cold and reaches 90 mV at ff_hot, where the input and its cascode need the room. The follower buffers `so` into the load. While `settle` is high, nfet switches short R and the three gate-line filter resistors, and lvt pfet switches (driven by `settle_n`) short the cascode gate filter and, beside its nfet, the pfol filter, so the chain is at its operating point when the pulse ends. The beta multiplier's current charges the pulse's timing capacitor, so the pulse cannot end before the bias runs, and a ready detector in puncap_bias (a replica of the pload reference with a current comparator) holds that capacitor at vss until the replica, whose pfet sits behind a fixed drop that carries the core current, reaches 70 % of its sink's current. That puts the release 47 to 66 mV above the supply at which the reference sinks saturate at every corner and crossing, at 1.47 to 1.52 V over the corners. The detector has 23 to 29 mV of supply hysteresis, so ripple near its trip fires the pulse once. The pulse therefore runs from the moment the bias lines' references are valid, on any supply ramp from 1 us to 10 ms, and it fires again after a supply dip that takes them out of saturation. With a 10 us supply ramp `settle` falls 28.4 to 29.5 us after the ramp starts at the five corners and 36.3 us at the slowest crossing, and the chain carries no signal before then.
 
 ## Results
 
@@ -180,7 +180,7 @@ The model's band noise lies within 0.0010 dB of the chain's at every corner (mod
 
 ### Crossings
 
-Each bench ran once, outside CI, at the five crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low; ss, -40 C, 1.98 V with res and cap high). `make crossings` writes the table in doc/crossings.rst. Every binding row is met there, and the model comes within 0.0011 dB of the chain's band noise. `settle` falls at 35.1 and 36.1 us at the two cold, high-supply crossings, inside the release row's 40 us. The project row tone_hd3 is missed at ss, -40 C, 1.62 V with res and cap low (-60.6 dBc, listed in `signoff/pending`). The other misses are in rows that the specification states at tt alone: the supply current reaches 8.29 mA at ff, 105 C, 1.62 V and 8.26 mA at ss, 105 C, 1.62 V with res low, and the noise at 1 MHz exceeds the stretch goal at the hot crossings.
+Each bench ran once, outside CI, at the five crossings that the specification's ranges allow (ss, -40 C, 1.62 V with res and cap low; ff, 105 C, 1.62 V; ff, -40 C, 1.98 V with res and cap high; ss, 105 C, 1.62 V with res low; ss, -40 C, 1.98 V with res and cap high). `make crossings` writes the table in doc/crossings.rst (run at commit 2c85326, whose circuits are those of the sign-off run). Every binding row is met there, and the model comes within 0.0023 dB of the chain's band noise. The follower's source keeps 132 mV at ss, -40 C, 1.62 V with res and cap low, where HD3 is now -71.4 dBc against the -60.6 dBc that had missed the tone_hd3 row. `settle` falls at 35.3 and 36.3 us at the two cold, high-supply crossings, inside the release row's 40 us, and the ready detector releases at 1.48 to 1.54 V. Two project rows miss there, and both stand in `signoff/pending`: ramp_stage_current at the two cold, high-supply crossings (2.34 and 2.09 % against 2 %), and replica_room at the two hot, low-supply crossings (-5.6 and -12.4 mV), where the detector still releases at 1.52 and 1.54 V. The other misses are in rows that the specification states at tt alone: the supply current reaches 8.29 mA at ff, 105 C, 1.62 V and 8.27 mA at ss, 105 C, 1.62 V with res low, and the noise at 1 MHz exceeds the stretch goal at the hot crossings.
 
 ### Planted faults
 
@@ -189,7 +189,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the tree, 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/dead_startup.patch` | The start-up device's gate tied to vss, so the beta multiplier can stay at zero current | bias_settle |
-| `tests/faults/short_feedback_resistor.patch` | Eight of the ten feedback resistor units with both ends on one node (5.0 to about 1 MOhm). In a scratch copy the model bench read 10.134 uVrms of band noise at tt against 9.719, from the resistor's term | hp_corner |
+| `tests/faults/short_feedback_resistor.patch` | Eight of the ten feedback resistor units with both ends on one node (5.0 to about 1 MOhm). In a scratch copy of an earlier design the model bench read 10.134 uVrms of band noise at tt against 9.719, from the resistor's term (not repeated since) | hp_corner (24.9 kHz at ff_cold in a scratch run with the level shift in place) |
 | `tests/faults/open_drain.patch` (layout) | A drain strip of every input row left off its rail | LVS of puncap_input |
 
 ## Layout
@@ -244,15 +244,15 @@ The project was built and signed off with these tools, which must be on the mach
 | puncap_load | vdd so pload pcasc | Cascoded pfet_01v8 load (4 units) with an lvt cascode (16 units) |
 | puncap_feedback | gate so settle iref vss | 5 MOhm of res_high_po and its bypass nfet, and the level shift: 45 kOhm from the port so (the core's fb) to the top of the 5 MOhm, with a sink from that node whose current, set from iref by an lvt pfet, is near zero when cold and 2.2 uA at ff_hot, behind a filtered gate that settle bypasses |
 | puncap_follower | vdd vss so out pfol | 64 pfet_01v8_lvt follower units in 3 um fingers (body on out), the estimated junction of their n-well, and their 0.8 mA source |
-| puncap_bias | vdd vss settle settle_n pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica, three filtered gate lines with their bypass switches (pload with 0.93 MOhm and 122 pF, pcasc and pfol with 3.7 MOhm), and the ready detector that holds ichg at vss until its replica carries 90 % of its current, with its hysteresis |
+| puncap_bias | vdd vss settle settle_n pload pcasc pfol iref ichg | Beta multiplier with start-up, mirrors, the pcasc replica, three filtered gate lines with their bypass switches (pload with 0.93 MOhm and 122 pF, pcasc and pfol with 3.7 MOhm), and the ready detector that holds ichg at vss until its replica, behind a fixed drop, reaches 70 % of its sink's current, with its hysteresis |
 | puncap_settle | vdd vss ichg settle settle_n | Power-on pulse from a timing capacitor of nine nfet gates (25.8 to 41.6 pF as the pulse sees it over its swing) charged by ichg |
 
 Compared with the plan, the cascode gate replica and its filter sit in puncap_cascode_bias, which takes settle_n for the filter's bypass, the follower's source takes its own line pfol, the load's cascode takes its own line pcasc, puncap_settle takes ichg from the bias and gives settle_n, puncap_bias takes settle_n for the pfol line's pfet bypass, and puncap_feedback takes iref for its level shift.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds the stretch row noise_1mhz_typical, with its best figure and three attempts, the distortion aim of -66 dBc at every corner and the tone_hd3 miss at one crossing, each with its attempts, and the design item extracted_label (six blocks have no layout yet). doc/design_review.rst holds the review findings and how each is covered; the layout findings L1 to L5 and the planned work's P2 to P5 are open. Design failures met on the way are under doc/notes/.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds the stretch row noise_1mhz_typical, with its best figure and three attempts, the distortion aim of -66 dBc at every corner with its attempts, the crossing misses of ramp_stage_current and replica_room, the design item extracted_label (six blocks have no layout yet), and the parts of the specification that are not built: the gain bank for FM-band use, its control logic's seven rows and the logic's planted fault. doc/design_review.rst holds the review findings and how each is covered; the layout findings L1 to L5, the planned work's P2 to P5 and the supply rejection goal (D7) are open. Design failures met on the way are under doc/notes/.
 
 ## Continuous integration
 
-`.ci/run` installs make, patch and python3-venv from Debian, runs `tools/setup.sh` for the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 0aa5972, with an empty HOME, took 478 s of wall time (36.7 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ended with SIGNOFF PASS for puncap (36 items, with both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
+`.ci/run` installs make, patch and python3-venv from Debian, runs `tools/setup.sh` for the virtual environment, the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 7831c61, with an empty HOME and Debian's python3 (3.13.5) first on PATH, took 569 s of wall time (42.6 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ran 206 tests and ended with SIGNOFF OPEN for puncap (46 of 53 items met, the seven open ones being the control logic's rows that `signoff/pending` lists as not built, and both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
