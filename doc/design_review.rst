@@ -423,7 +423,7 @@ The landed project was re-run on a clean clone with an empty HOME and read for t
    * - D8
      - serious
      - At ff_hot HD2 -53.5 dBc from the stage, and at ff_hot with 1.62 V HD3 -62.5 dBc against the -62 dBc row, which CI did not judge. The room under so, which sits at the input's VGS, was short.
-     - A level shift in puncap_feedback lifts so above the gate at the hot corners: a sink of 0 to 2.2 uA, near zero when cold, pulls from so through 45 kOhm in series with the feedback resistor (note "Room under the stage output at the fast corners"). The load cascode grew from 8 to 16 units and the cascode gate replica's limiter from 2000 to 1000 um. Project rows tone_hd2_low_supply and tone_hd3_low_supply judge HD2 and HD3 at 1.62 V at ff_cold and ff_hot.
+     - A level shift in puncap_feedback lifts so above the gate at the hot corners: a sink of 0 to 2.2 uA, near zero when cold, pulls from so through 45 kOhm in series with the feedback resistor (note "Room under so at the fast corners"). The load cascode grew from 8 to 16 units and the cascode gate replica's limiter from 2000 to 1000 um. Project rows tone_hd2_low_supply and tone_hd3_low_supply judge HD2 and HD3 at 1.62 V at ff_cold and ff_hot.
      - tone bench: HD2 -60.8 dBc at ff_hot; HD3 -65.8 dBc at ff_hot and 1.62 V, with the input at 66 mV and the load cascode at 62 mV of room there.
    * - E1
      - moderate

@@ -117,7 +117,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot
 
 The gain margin is smallest at ss_cold, where the cap-high Cf of 8.42 pF alone takes the ideal gain to 5.02 dB and the stage's finite loop gain and the follower's loss into 10 kOhm take about 0.35 dB more. The stretch row noise_1mhz_typical misses by 0.13 nV/rtHz, mainly because the drawn core and its wiring put 3.2 pF on the input node beyond Cin and Cf. A stage current of 5.75 mA met it at tt (6.967 nV/rtHz) but took the ss_cold gain from 4.651 to 4.629 dB, so it was not kept (note "Typical noise goal at 1 MHz", with the other two attempts).
 
-HD2 and HD3 at the rated output reach the project's aim of -66 dBc at tt, ss_cold and ff_cold. At ff_hot the level shift lifts `so` 90 mV above the gate, which gives the input 66 mV and its cascode 213 mV of room and took HD2 from -53.6 to -60.8 dBc (note "Room under the stage output at the fast corners"). At 1.62 V the load cascode then has 62 mV left at ff_hot, where HD3 is -65.8 dBc against the -62 dBc row. At ss_hot HD2 is -64.0 dBc, from the stage. At ss_cold the follower's source no longer limits: the wider follower in 3 um fingers lowers its VSG, so the source keeps 171 mV and HD2 is -66.9 dBc (note "Follower distortion at the low-resistor crossing"). The follower's gate area grew from 24,000 to 37,094 um² for this.
+HD2 and HD3 at the rated output reach the project's aim of -66 dBc at tt, ss_cold and ff_cold. At ff_hot the level shift lifts `so` 90 mV above the gate, which gives the input 66 mV and its cascode 213 mV of room and took HD2 from -53.6 to -60.8 dBc (note "Room under so at the fast corners"). At 1.62 V the load cascode then has 62 mV left at ff_hot, where HD3 is -65.8 dBc against the -62 dBc row. At ss_hot HD2 is -64.0 dBc, from the stage. At ss_cold the follower's source no longer limits: the wider follower in 3 um fingers lowers its VSG, so the source keeps 171 mV and HD2 is -66.9 dBc (note "Follower distortion at the low-resistor crossing"). The follower's gate area grew from 24,000 to 37,094 um² for this.
 
 ### Headroom
 
