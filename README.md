@@ -255,4 +255,4 @@ Compared with the plan, the cascode gate replica and its filter sit in puncap_ca
 
 ## Continuous integration
 
-`.ci/run` installs make, patch and python3-venv from Debian, runs `tools/setup.sh` for the virtual environment, the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 7831c61, with an empty HOME and Debian's python3 (3.13.5) first on PATH, took 569 s of wall time (42.6 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ran 206 tests and ended with SIGNOFF OPEN for puncap (46 of 53 items met, the seven open ones being the control logic's rows that `signoff/pending` lists as not built, and both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run.
+`.ci/run` installs make, patch and python3-venv from Debian, runs `tools/setup.sh` for the virtual environment, the Python packages and the tool checks (ngspice, Magic, netgen, `signoff` and the PDK), runs `make test` and prints `signoff/pending`. It passes with an empty HOME. The run on a clean clone at commit 7831c61, with an empty HOME and Debian's python3 (3.13.5) first on PATH, took 569 s of wall time (42.6 CPU-minutes of user time) on an 8-core machine, against the 30-minute aim, while a crossing run used two of the cores. It ran 206 tests and ended with SIGNOFF OPEN for puncap (46 of 53 items met, the seven open ones being the control logic's rows that `signoff/pending` lists as not built, and both planted circuit faults caught) and SIGNOFF PASS for puncap_input. The results, headroom and model tables above and the datasheet were typed from that run. A second run on a clean clone of commit 8da7dae, after the documents, the datasheet tool and `signoff/pending` had changed, also passed with the same verdicts, in 524 s of wall time (45.4 CPU-minutes) with nothing else running.
