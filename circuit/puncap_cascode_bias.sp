@@ -18,7 +18,8 @@ xrsh2 rshift rn vss sky130_fd_pr__res_high_po w=1 l=4
 * iref rises with temperature (constant gm), so the shift alone grows just where the room under so shrinks at 105 C,
 * and left the input cascode 63 mV at the trough at ff and 105 C against the input's 124 mV (HD2 -52 dBc).
 * The pfet carries under 0.02 uA at -40 C and 0.38 uA at tt, but 3.8 uA at ss and 33 of 119 uA at ff at 105 C, so the
-* input and its cascode keep 117 and 133 mV at ss, 67 and 216 mV at ff there (tone bench, extracted core). w=2000 left the
+* input and its cascode keep 116 and 123 mV at ss, 66 and 213 mV at ff there (tone bench of the sign-off run at
+* 7831c61, extracted core). w=2000 left the
 * input 48 mV at ff and 105 C once the level shift in puncap_feedback raised so, and w=600 gave it 78 mV but cost
 * the load cascode 11 mV at 1.62 V there.
 xshl rshift rshift iref iref sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=50 ad=290 as=290 pd=2029 ps=2029

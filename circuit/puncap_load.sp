@@ -14,7 +14,7 @@ xld4 ld pload vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=100 ad=145 as=145 pd=
 * The lvt cascode needs about 0.5 V less VSG than a pfet_01v8, which is what leaves pcasc above vss at ss and 1.62 V.
 * At 4 units its VDsat reached 0.29 V at ff, 105 C, 1.62 V (6.9 mA), which left it 3 mV at the top of the rated
 * swing, and 8 units brought it to 0.21 V. The level shift on so takes 82 mV of its room there, so 16 units bring
-* VDsat to 0.16 V and the cascode keeps 63 mV (tone bench at ff_hot and 1.62 V). The larger drain junction on so
+* VDsat to 0.16 V and the cascode keeps 62 mV (tone bench at ff_hot and 1.62 V, sign-off run at 7831c61). The larger drain junction on so
 * costs 0.5 dB of supply rejection at ss_cold and 1.3 dB at ff_hot (psrr bench). 12 units kept 42 mV there, with
 * HD3 at -64.4 against -65.6 dBc, for 0.2 and 0.7 dB.
 xlc1 so pcasc ld vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058

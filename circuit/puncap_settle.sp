@@ -7,7 +7,7 @@
 * point (0.59 to 0.81 V), mostly below threshold, so the pulse sees 26 (ss_cold) to 42 pF (ff_hot) on average:
 * the charge that ichg delivers from its release to that point, over the swing (10 us ramp, five corners).
 * The bias holds ichg at vss until its reference sinks are saturated, so the pulse runs from that moment. With
-* 0.8 to 1.6 uA of ichg, settle falls 19 to 21 us later, 28.5 to 29.5 us after the start of a 10 us ramp (startup
+* 0.8 to 1.6 uA of ichg, settle falls 19 to 21 us later, 28.4 to 29.5 us after the start of a 10 us ramp (startup
 * bench, every corner). The lines and the cascode gates settle through their bypasses meanwhile. The slowest was
 * pfol at ss and 105 C while it had only its minimum nfet bypass: 50 us after the start of the ramp the output was
 * 0.32 % low with 9 gates and 0.74 % with 8 (scratch 10 us ramp deck, extracted core). With its pfet bypass beside

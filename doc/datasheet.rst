@@ -26,7 +26,7 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Supply ramp of 10 us from 0 V
      - ``settle`` falls 28.4 to 29.5 us after the start of the ramp at the five corners, and 36.3 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
    * - Slow supply ramp (1 ms)
-     - ``settle`` falls about 20 us after the supply passes the release. The stage current is then still 4 to 14 % low, because the bias lines' reference keeps rising with the supply, and it is within 2 % of its operating point 200 us after the end of the ramp (row ramp_stage_current). The output is within 1 % of its DC level 50 us after the end of the ramp (row ramp_recovery). Gain and noise follow the stage current, so allow 200 us after a slow ramp before you rely on the noise figures.
+     - ``settle`` falls about 20 us after the supply passes the release. The stage current is then still 4 to 14 % low (ramp testbench of the sign-off run named below), because the bias lines' reference keeps rising with the supply, and it is within 2 % of its operating point 200 us after the end of the ramp (row ramp_stage_current). The output is within 1 % of its DC level 50 us after the end of the ramp (row ramp_recovery). Gain and noise follow the stage current, so allow 200 us after a slow ramp before you rely on the noise figures.
    * - Dip below the clamp, 2 us or longer, to any level down to 0 V
      - The pulse fires again when the supply comes back and ``settle`` falls about 20 us later. The output is within 1 % of its DC level 50 us after the supply is back (rows brownout_refire and brownout_recovery for a 20 us dip to 0.5 V).
    * - Dip of 2 ms that stays 5 mV above the clamp
