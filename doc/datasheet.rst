@@ -24,7 +24,7 @@ After power-up an internal pulse (``settle``) holds the loop at its operating po
    * - Case
      - Behaviour
    * - Supply ramp of 10 us from 0 V
-     - ``settle`` falls 28.4 to 29.5 us after the start of the ramp at the five corners, and 36.3 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp.
+     - ``settle`` falls 28.4 to 29.5 us after the start of the ramp at the five corners, and 36.3 us at the slowest crossing (ss, -40 C, 1.98 V, res and cap high). ``settle`` falls by 40 us at every corner (row release), and the output is within 1 % of its DC level 50 us after the end of the ramp (rows power_up_recovery at every corner and power_up_mismatch over 20 mismatch seeds at ss_hot). Treat the output as valid from 60 us after the start of the ramp. This holds at the five corners and at the crossings of the page "Crossing corners". It does not hold on a die with slow nfets and fast pfets (the kit's fs corner), most of all at low supply and cold: there the filter of the bias line to the load's cascode gate (pcasc) is bypassed during the pulse by one nfet alone, which then has too little gate drive to conduct, so the output and the stage current settle later, through that filter.
    * - Slow supply ramp (1 ms)
      - ``settle`` falls about 20 us after the supply passes the release. The stage current is then still 4 to 14 % low (ramp testbench of the sign-off run named below), because the bias lines' reference keeps rising with the supply, and it is within 2 % of its operating point 200 us after the end of the ramp (row ramp_stage_current). The output is within 1 % of its DC level 50 us after the end of the ramp (row ramp_recovery). Gain and noise follow the stage current, so allow 200 us after a slow ramp before you rely on the noise figures.
    * - Dip below the clamp, 2 us or longer, to any level down to 0 V
